@@ -1,0 +1,56 @@
+fantrace signal bench
+.include ../ip/fantrace.spice
+
+.param eoffset=0
+
+* SUPPLY
+Vsupply vdd 0 pwl(0 0 10u {vdd})
+
+* ELECTRODES
+Vbody bodydrive 0 {vcm}
+Rs_body bodydrive bodyskin 1k
+Rp_body bodyskin body 620k
+Cp_body bodyskin body 4.7n
+
+* 1 mVpp at 40 Hz, split in antiphase between the two electrodes
+Vcell_inp cellp body dc {eoffset} sin({eoffset} 0.25m 40)
+Rs_inp cellp skinp 1k
+Rp_inp skinp inp 620k
+Cp_inp skinp inp 4.7n
+
+Vcell_inn celln body dc 0 sin(0 -0.25m 40)
+Rs_inn celln skinn 1k
+Rp_inn skinn inn 620k
+Cp_inn skinn inn 4.7n
+
+* REFERENCE AND LOAD
+Vref refdrive 0 {vref}
+Rref refdrive ref 10
+Cload out 0 20p
+
+* MACRO AT MID-CODE
+Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 fantrace
+
+.control
+set num_threads=1
+save v(vdd) v(inp) v(inn) v(out) v(ref) v(xdut.vbp) v(xdut.vbn)
+tran 20u 75m 0 20u
+
+* BIAS CHECK
+let last = length(time) - 1
+let headroom_vbp = v(vdd)[last] - v(xdut.vbp)[last]
+let level_vbn = v(xdut.vbn)[last]
+if headroom_vbp < 0.3 or level_vbn < 0.3
+  echo bias did not start
+  quit 1
+end
+
+let vin = v(inp) - v(inn)
+let vout = v(out) - v(ref)
+set wr_singlescale
+set wr_vecnames
+wrdata signal.dat vin vout
+quit 0
+.endc
+
+.end

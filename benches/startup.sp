@@ -1,0 +1,90 @@
+fantrace bias start-up bench
+.include ../ip/fantrace.spice
+
+.param eoffset=0
+
+* SUPPLY
+Vsupply vdd 0 pwl(0 0 10u {vdd})
+
+* ELECTRODES
+Vbody bodydrive 0 {vcm}
+Rs_body bodydrive bodyskin 1k
+Rp_body bodyskin body 620k
+Cp_body bodyskin body 4.7n
+
+Vcell_inp cellp body {eoffset}
+Rs_inp cellp skinp 1k
+Rp_inp skinp inp 620k
+Cp_inp skinp inp 4.7n
+
+Vcell_inn celln body 0
+Rs_inn celln skinn 1k
+Rp_inn skinn inn 620k
+Cp_inn skinn inn 4.7n
+
+* REFERENCE AND LOAD
+Vref refdrive 0 {vref}
+Rref refdrive ref 10
+Cload out 0 20p
+
+* MACRO AT MID-CODE
+Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 fantrace
+
+.control
+set num_threads=1
+save v(vdd) v(xdut.vbp) v(xdut.vbn) v(xdut.vcn) v(xdut.vbt)
+tran 50n 120u 0 50n
+
+* BIAS CHECK
+let last = length(time) - 1
+let headroom_vbp = v(vdd)[last] - v(xdut.vbp)[last]
+let level_vbn = v(xdut.vbn)[last]
+let level_vcn = v(xdut.vcn)[last]
+let level_vbt = v(xdut.vbt)[last]
+if headroom_vbp < 0.3 or level_vbn < 0.3 or level_vcn < 0.3 or level_vbt < 0.2
+  echo bias did not start
+  quit 1
+end
+
+* SETTLING
+* A line settles at the first sample after which it stays within 2% of its value at
+* the end. A line that still moves by 0.5% over the last 40 us has not settled.
+let index = vector(length(time))
+let early = vecmax((time lt 80e-6) * index)
+set unsettled = 0
+foreach line vbp vbn vcn vbt
+  let wave = v(xdut.$line)
+  let final = wave[last]
+  if abs(wave[early] - final) > 0.005 * abs(final)
+    set unsettled = 1
+  end
+  let outside = (abs(wave - final) - 0.02 * abs(final)) gt 0
+  let settle_us = time[vecmax(outside * index) + 1] * 1e6
+  set settle_$line = "$&settle_us"
+end
+
+if $unsettled = 1
+  echo a bias line did not settle
+  quit 1
+end
+
+let slowest = $settle_vbp
+if $settle_vbn > slowest
+  let slowest = $settle_vbn
+end
+if $settle_vcn > slowest
+  let slowest = $settle_vcn
+end
+if $settle_vbt > slowest
+  let slowest = $settle_vbt
+end
+
+echo "settle_vbp_us = $settle_vbp"
+echo "settle_vbn_us = $settle_vbn"
+echo "settle_vcn_us = $settle_vcn"
+echo "settle_vbt_us = $settle_vbt"
+echo "bias_settle_us = $&slowest"
+quit 0
+.endc
+
+.end

@@ -1,0 +1,153 @@
+import os
+import sys
+
+from fantrace import search
+from fantrace.ngspice import SimulationError, run
+
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+DRIFT_TEMPS = (-20.0, 85.0)
+IDD_MIN = 50e-6   # bias up: three op amps draw well above this
+REPEAT_TOLERANCE = 1e-9
+
+BENCH = """
+* BENCH LOAD, INPUTS SHORTED AT THE BODY
+vsupply vdd 0 {{vdd}}
+vcommon common 0 {{vcm}}
+rbias_s common bias_a 1k
+rbias_p bias_a body 620k
+cbias_p bias_a body 4.7n
+rinp_p body inp_a 620k
+cinp_p body inp_a 4.7n
+rinp_s inp_a inp 1k
+rinn_p body inn_a 620k
+cinn_p body inn_a 4.7n
+rinn_s inn_a inn 1k
+vreference refsource 0 {{vref}}
+rreference refsource ref 10
+cload out 0 20p
+
+* TRIM PINS FROM THE RAILS
+{pins}
+xdut vdd 0 inp inn ref out trim6 trim5 trim4 trim3 trim2 trim1 trim0 fantrace
+
+.control
+set num_threads=1
+op
+let vos = (v(out) - v(ref)) / 10
+let idd = -i(vsupply)
+echo result vos $&vos
+echo result idd $&idd
+.endc
+.end
+"""
+
+
+class TrimError(Exception):
+    pass
+
+
+def pins(code):
+    lines = []
+    for bit in reversed(range(search.BITS)):
+        rail = "vdd" if code >> bit & 1 else "0"
+        lines.append(f"rtrim{bit} trim{bit} {rail} 1k")
+    return "\n".join(lines)
+
+
+def deck(header, netlist, top, code, temp, vdd):
+    return (f"fantrace offset at code {code}, {temp:g} C, {vdd:g} V\n"
+            f".include {header}\n"
+            f".temp {temp:g}\n"
+            f".param vdd={vdd:g}\n"
+            f".include {netlist}\n"
+            f".include {top}\n"
+            + BENCH.format(pins=pins(code)))
+
+
+class Amplifier:
+    """The macro on transistors at one corner, measured with its inputs shorted."""
+
+    def __init__(self, header, netlist, top, folder):
+        self.header, self.netlist, self.top, self.folder = header, netlist, top, folder
+        self.count = 0
+
+    def offset(self, code, temp=TRIM_TEMP, vdd=TRIM_VDD):
+        self.count += 1
+        stem = f"offset_{self.count:02d}"
+        text = deck(self.header, self.netlist, self.top, code, temp, vdd)
+        values = run(text, self.folder, stem, ("vos", "idd"))
+        if values["idd"] < IDD_MIN:
+            raise SimulationError(f"{stem}: supply current {values['idd'] * 1e6:.2f} uA, "
+                                  "the bias did not start")
+        return values["vos"]
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise TrimError("missing " + ", ".join(missing))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ[name]):
+            raise TrimError(f"{name} names no file: {os.environ[name]}")
+    if not os.path.isdir(os.environ["SIGNOFF_DIR"]):
+        raise TrimError(f"SIGNOFF_DIR is no folder: {os.environ['SIGNOFF_DIR']}")
+    try:
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise TrimError("SIGNOFF_TEMP or SIGNOFF_VDD is not a number") from None
+    top = os.path.abspath(os.path.join("ip", "fantrace.spice"))
+    if not os.path.isfile(top):
+        raise TrimError(f"no top level at {top}")
+    header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
+    netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
+    return header, netlist, top, os.environ["SIGNOFF_DIR"], temp, vdd
+
+
+def main():
+    try:
+        header, netlist, top, folder, temp, vdd = environment()
+        amplifier = Amplifier(header, netlist, top, folder)
+
+        untrimmed = amplifier.offset(search.MID_CODE)
+        print(f"untrimmed at code {search.MID_CODE}: {untrimmed * 1e6:.1f} uV", flush=True)
+
+        def measure(code):
+            offset = untrimmed if code == search.MID_CODE else amplifier.offset(code)
+            print(f"step code {code:3d} offset {offset * 1e6:9.1f} uV", flush=True)
+            return offset
+
+        code, trimmed, _ = search.trim(measure)
+
+        # every run must draw the same mismatch, or the codes were not compared
+        again = amplifier.offset(search.MID_CODE)
+        if abs(again - untrimmed) > REPEAT_TOLERANCE:
+            raise SimulationError(f"code {search.MID_CODE} read {untrimmed:.9g} V and "
+                                  f"then {again:.9g} V")
+
+        if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
+            held = trimmed
+        else:
+            held = amplifier.offset(code, temp, vdd)
+
+        drift = None
+        if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
+            cold, hot = (amplifier.offset(code, t, TRIM_VDD) for t in DRIFT_TEMPS)
+            drift = (hot - cold) / (DRIFT_TEMPS[1] - DRIFT_TEMPS[0])
+    except (TrimError, SimulationError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+    print(f"code = {code}")
+    print(f"offset_untrimmed_uv = {abs(untrimmed) * 1e6:.2f}")
+    print(f"offset_trimmed_uv = {abs(trimmed) * 1e6:.2f}")
+    print(f"offset_held_uv = {abs(held) * 1e6:.2f}")
+    if drift is not None:
+        print(f"drift_uv_per_c = {abs(drift) * 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,74 @@
+import os
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+from fantrace import ngspice
+
+ROOT = pathlib.Path(__file__).parent.parent
+
+
+# LOG PARSING
+def test_good_log(cases):
+    values = ngspice.parse((cases / "good.log").read_text(), ("vos", "idd"))
+    assert values == {"vos": -1.234567e-03, "idd": 1.38e-04}
+
+
+@pytest.mark.parametrize("name", ["garbled.log", "empty.log", "missing_result.log", "error.log"])
+def test_bad_log_fails(cases, name):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.parse((cases / name).read_text(), ("vos", "idd"))
+
+
+# NGSPICE RUNS
+def test_run_reads_a_result(cases, tmp_path):
+    values = ngspice.run((cases / "divider.sp").read_text(), str(tmp_path), "divider", ("mid",))
+    assert values["mid"] == pytest.approx(1.35)
+
+
+def test_run_without_the_result_fails(cases, tmp_path):
+    deck = (cases / "divider.sp").read_text().replace("echo result mid", "echo other mid")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck, str(tmp_path), "divider", ("mid",))
+
+
+def test_run_without_ngspice_fails(cases, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run((cases / "divider.sp").read_text(), str(tmp_path), "divider", ("mid",))
+
+
+# TRIM COMMAND ERRORS
+def trim(env):
+    clean = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    clean.update(env)
+    return subprocess.run([sys.executable, "-m", "fantrace.trim"], cwd=ROOT, env=clean,
+                          capture_output=True, text=True, timeout=300)
+
+
+def test_trim_without_header_or_netlist_fails():
+    done = trim({})
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert "SIGNOFF_HEADER" in done.stderr
+
+
+def test_trim_with_missing_netlist_fails(cases, tmp_path):
+    done = trim({"SIGNOFF_HEADER": str(cases / "nokit_header.spice"),
+                 "SIGNOFF_NETLIST": str(tmp_path / "absent.spice"),
+                 "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8"})
+    assert done.returncode != 0
+    assert len(done.stderr.strip().splitlines()) == 1
+
+
+def test_trim_on_a_kit_that_is_not_there_fails(cases, tmp_path):
+    done = trim({"SIGNOFF_HEADER": str(cases / "nokit_header.spice"),
+                 "SIGNOFF_NETLIST": str(cases / "resistor_netlist.spice"),
+                 "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8"})
+    assert done.returncode != 0
+    assert "code =" not in done.stdout
+    assert "offset_01" in done.stderr
+    assert len(done.stderr.strip().splitlines()) == 1
