@@ -22,8 +22,13 @@ trim: $(VENV)/ready
 test: $(VENV)/ready
 	python3 -m pytest -q -p no:cacheprovider tests
 
+# GENERATED NETLISTS
+build/ip/fantrace_trimdac.spice: ip/make_trimdac.py
+	mkdir -p build/ip
+	python3 ip/make_trimdac.py > $@
+
 # TESTS THEN SIGN-OFF
-check: test
+check: test build/ip/fantrace_trimdac.spice
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

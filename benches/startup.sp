@@ -36,14 +36,18 @@ save v(vdd) v(xdut.vbp) v(xdut.vbn) v(xdut.vcn) v(xdut.vbt)
 tran 50n 120u 0 50n
 
 * BIAS CHECK
+* A bias that is off or still moving at the end has not settled within the window, so
+* the window length stands as its settling time. That fails the row rather than voiding it.
 let last = length(time) - 1
+let window_us = time[last] * 1e6
 let headroom_vbp = v(vdd)[last] - v(xdut.vbp)[last]
 let level_vbn = v(xdut.vbn)[last]
 let level_vcn = v(xdut.vcn)[last]
 let level_vbt = v(xdut.vbt)[last]
 if headroom_vbp < 0.3 or level_vbn < 0.3 or level_vcn < 0.3 or level_vbt < 0.2
-  echo bias did not start
-  quit 1
+  echo bias did not start within the window
+  echo "bias_settle_us = $&window_us"
+  quit 0
 end
 
 * SETTLING
@@ -64,8 +68,9 @@ foreach line vbp vbn vcn vbt
 end
 
 if $unsettled = 1
-  echo a bias line did not settle
-  quit 1
+  echo a bias line did not settle within the window
+  echo "bias_settle_us = $&window_us"
+  quit 0
 end
 
 let slowest = $settle_vbp

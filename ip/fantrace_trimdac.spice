@@ -1,3 +1,5 @@
+* Typed out by make_trimdac.py beside this file; edit the script, not this netlist
+
 .subckt fantrace_trimdac VDD VSS X1 X2 VBT T6 T5 T4 T3 T2 T1 T0
 
 * BIT INVERTERS
