@@ -2,7 +2,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all trim test check clean
+.PHONY: all trim test check plots clean
 
 all: check
 
@@ -32,6 +32,12 @@ check: test build/ip/fantrace_trimdac.spice
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# DATASHEET PLOTS, OUTSIDE CI
+plots: $(VENV)/ready
+	pip install --quiet --no-cache-dir -r requirements-plots.txt
+	signoff sim signoff/fantrace.toml curves --corner tt
+	python3 doc/plots.py
 
 clean:
 	rm -rf build $(VENV)

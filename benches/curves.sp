@@ -1,0 +1,78 @@
+fantrace datasheet curves
+.include ../ip/fantrace.spice
+
+.param eoffset=0
+
+.options sparse
+
+* SUPPLY
+Vsupply vdd 0 dc {vdd} ac 0
+
+* ELECTRODES
+* Electrode resistors are silent, so the noise curve is the amplifier's own.
+Vbody bodydrive 0 {vcm}
+Rs_body bodydrive bodyskin 1k noisy=0
+Rp_body bodyskin body 620k noisy=0
+Cp_body bodyskin body 4.7n
+
+Vcell_inp cellp body dc {eoffset} ac 0.5
+Rs_inp cellp skinp 1k noisy=0
+Rp_inp skinp inp 620k noisy=0
+Cp_inp skinp inp 4.7n
+
+Vcell_inn celln body dc 0 ac 0.5 180
+Rs_inn celln skinn 1k noisy=0
+Rp_inn skinn inn 620k noisy=0
+Cp_inn skinn inn 4.7n
+
+* REFERENCE AND LOAD
+Vref refdrive 0 {vref}
+Rref refdrive ref 10
+Cload out 0 20p
+
+* MACRO AT MID-CODE
+Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 fantrace
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+
+* BIAS CHECK
+let headroom_vbp = v(vdd) - v(xdut.vbp)
+let level_vbn = v(xdut.vbn)
+if headroom_vbp < 0.3 or level_vbn < 0.3
+  echo bias did not start
+  quit 1
+end
+
+* DIFFERENTIAL GAIN
+ac dec 20 1 10meg
+let gain_db = db((v(out) - v(ref)) / (v(cellp) - v(celln)))
+wrdata curves_gain.dat gain_db
+
+* SUPPLY GAIN
+alter @vcell_inp[acmag] = 0
+alter @vcell_inn[acmag] = 0
+alter @vsupply[acmag] = 1
+ac dec 20 1 10meg
+let supply_db = db((v(out) - v(ref)) / v(vdd))
+wrdata curves_supply.dat supply_db
+
+* INPUT NOISE DENSITY
+alter @vsupply[acmag] = 0
+alter @vcell_inp[acmag] = 1
+noise v(out, ref) vcell_inp dec 20 0.1 10k
+* noise leaves the integrated plot current, and the spectrum just before it
+setplot previous
+let density_nv = inoise_spectrum * 1e9
+wrdata curves_noise.dat density_nv
+
+setplot ac1
+let low = gain_db[0]
+echo "curves_gain_1hz_db = $&low"
+quit 0
+.endc
+
+.end

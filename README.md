@@ -59,7 +59,7 @@ Every figure below is from the CI run of 2026-12-25 (`.ci/run`, which calls `mak
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Mismatch rows run eight fixed seeds at tt. The planted fault (the bias start-up device removed) makes bias_startup fail, as it must.
 
-Open items stand in signoff/pending, which CI prints: the Verilog-A model and its row, the second circuit fault, the drawn op amp and its fault, the missed stretch CMRR, and the CMRR of the input op amps under mismatch at ff_hot (68.4 dB worst of 8, outside any row, run by hand through the sign-off tool).
+Open items stand in signoff/pending, which CI prints: the Verilog-A model and its row, the second circuit fault, the drawn op amp and its fault, the missed stretch CMRR, the CMRR of the input op amps under mismatch at ff_hot (68.4 dB worst of 8, outside any row, run by hand through the sign-off tool), and a full record of the runs at the crossings of the specification's ranges.
 
 ## Use
 
@@ -81,4 +81,4 @@ make check    # unit tests, then signoff run on each configuration in signoff/
 | fantrace/ | trim search and command, sine fit, noise shares by block |
 | signoff/ | the configuration, the locked limits (an exact copy) and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | datasheet, design review and design notes |
+| doc/ | datasheet with its plots (made by plots.py), design review and design notes |

@@ -32,6 +32,14 @@ fantrace amplifies the difference between two biopotential electrodes by 10 V/V 
 | Gain margin | every corner, all loops | 16.7 dB at least | 10 dB |
 | Bias start-up | 10 us supply ramp | 15.0 us at most | 50 us |
 
+## Curves
+
+The curves below come from the curves bench at tt on the schematic, plotted by doc/plots.py (`make plots`). The PSRR curve is the differential gain over the VDD-to-output gain at each frequency, the definition that the PSRR row uses at 100 kHz.
+
+![Gain and supply rejection](gain_psrr.png)
+
+![Input-referred noise density](noise.png)
+
 ## Offset trim
 
 The trim DAC of A1 steers 128 unit currents between the two folding nodes. Code k sends k units to one side and 128 - k to the other, so code 64 is balanced, and raising the code raises V(OUT) - V(REF). The step is about 172 uV input-referred at tt, and the span is about -11.0 to +10.9 mV, which covers the worst untrimmed offset many times over. The unit current follows the input pair's transconductance over temperature, so the step moves by 2.3% at most between -20 and 85 C and a code found at 27 C holds.

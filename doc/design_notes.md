@@ -11,6 +11,9 @@ We keep here each design failure met while building fantrace, with its cause and
 - **Phase margin of the common-mode follower.** With Cc = 3.2 pF the light-load follower kept 31 degrees. Cc went to 12.8 pF (80 x 80 um MIM).
 - **VBT stand-in.** One W = 48, nf = 48 device gave 6.9 nA a unit where 48 separate W = 1, L = 8 devices give 8.3 nA. The reference is now 48 repeated instances, like the DAC units.
 
+- **DNL at the MSB.** With one W = 1, L = 8 device a unit, the mid-code step has a DNL of about 1.15 LSB at 3 sigma, above the 1 LSB aim. The trimmed offset still stays at 90 uV or below on the eight samples, because the step (172 uV) and the neighbour comparison leave room. A unit of four devices (two in series, two in parallel) brought the DNL within 0.23 LSB in a scratch run, at four times the gate load on VBT, so it waits for the layout.
+- **CMRR under mismatch at ff_hot.** Run by hand through the sign-off tool, two of eight samples at ff_hot fall below 70 dB (68.4 dB worst). The bridge is not the cause: in the worst sample the first stage converts common mode to differential, A1 at about 71 dB of its own and A2 at 81 dB. That points to the tail and tracking-bias output resistance against sink and pair mismatch. The CMRR row samples tt only, where the worst is 79.1 dB and the bridge sets it. The case is on the pending list until the op amp is improved.
+
 ## Bias
 
 - **The VBT rule was wrong for this pair.** The plan asked for I_T x T / I_B flat within 5%, on the assumption that gm(M1) goes as I_B / (n UT). The first bias met that rule (+0.4% / -1.5% at tt), yet the DAC step moved 9 to 11% from -20 to 85 C, because the pair runs in moderate inversion and its gm rises only as about T^0.55. I_T is now about three quarters PTAT and one quarter Vgs / R, and the rule is the DAC step itself, held within 5% of its 27 C value by the trim_lsb_spread row.
@@ -22,6 +25,8 @@ We keep here each design failure met while building fantrace, with its cause and
 - **Start-up from leakage at ff_hot.** With the start-up device removed the core still starts at ff_hot, after 76 us. The planted fault therefore fails the start-up row at ff_hot on time and at tt and ss_cold on a bias that never starts.
 
 ## Benches and measurement
+
+- **A dead bias voided the start-up row instead of failing it.** The start-up bench first quit without a figure when the bias never started, and the sign-off tool counts a run with no value as an error, not as a miss, so the planted fault that removes the start-up device was not caught. The bench now prints the length of its window (120 us) as the settling time when a line is off or still moving at the end, which fails the row. The other benches still print nothing on a dead bias.
 
 - **Hand runs differ from sign-off runs.** The sign-off tool runs ngspice with the kit's compatibility setting (ngbehavior=hsa), which reads nf= devices differently. A CMRR deck gave 88.6 dB by hand and 79.1 dB under the tool until the same .spiceinit was used. Only figures from the tool's runs are quoted in the README.
 - **Noise integral reads low on a coarse sweep.** At 20 points a decade the 0.5 to 150 Hz integral read up to 0.9% low, shrinking as 1/N. The noise deck sweeps 200 points a decade (about -0.1%).
