@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (C1, C2). Each finding below names the test or run that covers it and its present result. Results are from the CI run described in the README (schematic netlists, estimated wire loads, nothing extracted yet) unless the entry says otherwise.
+The plan (fantrace architecture) was reviewed before any circuit work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (C1, C2). Each finding below names the test or run that covers it and its present result. Results are from the CI run described in the README (schematic netlists, estimated wire loads, nothing extracted yet) unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
