@@ -22,6 +22,15 @@ def read(name):
     return data[:, 0], data[:, 1]
 
 
+def save(figure, axes, title, name):
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_title(title + ", " + NOTE, fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUTPUT, name))
+
+
 def frequency_response():
     frequency, gain = read("curves_gain.dat")
     supply_frequency, supply = read("curves_supply.dat")
@@ -30,13 +39,8 @@ def frequency_response():
     axes.semilogx(supply_frequency, supply, label="VDD to output")
     axes.semilogx(frequency, gain - np.interp(frequency, supply_frequency, supply),
                   "--", label="PSRR, input-referred")
-    axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("dB")
-    axes.set_title("Gain and supply rejection, " + NOTE, fontsize=9)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(OUTPUT, "gain_psrr.png"))
+    save(figure, axes, "Gain and supply rejection", "gain_psrr.png")
 
 
 def noise_density():
@@ -44,13 +48,8 @@ def noise_density():
     figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
     axes.loglog(frequency, density)
     axes.axvspan(0.5, 150, alpha=0.1, label="0.5 to 150 Hz")
-    axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
-    axes.set_title("Input-referred noise, code 64, " + NOTE, fontsize=9)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(OUTPUT, "noise.png"))
+    save(figure, axes, "Input-referred noise, code 64", "noise.png")
 
 
 if __name__ == "__main__":
