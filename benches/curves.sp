@@ -51,6 +51,7 @@ end
 ac dec 20 1 10meg
 let gain_db = db((v(out) - v(ref)) / (v(cellp) - v(celln)))
 wrdata curves_gain.dat gain_db
+let low = gain_db[0]
 
 * SUPPLY GAIN
 alter @vcell_inp[acmag] = 0
@@ -69,9 +70,7 @@ setplot previous
 let density_nv = inoise_spectrum * 1e9
 wrdata curves_noise.dat density_nv
 
-setplot ac1
-let low = gain_db[0]
-echo "curves_gain_1hz_db = $&low"
+echo "curves_gain_1hz_db = $&ac1.low"
 quit 0
 .endc
 

@@ -9,8 +9,8 @@ def mos(name, drain, gate, source, bulk, model, width, length, comment=""):
     return line + (f" ; {comment}" if comment else "")
 
 
-def unit_rows(name, drain):
-    return [mos(name, drain, "VBT", "VSS", "VSS", "nfet_01v8", 1, 8)]
+def unit(name, drain):
+    return mos(name, drain, "VBT", "VSS", "VSS", "nfet_01v8", 1, 8)
 
 
 def main():
@@ -34,10 +34,10 @@ def main():
     lines.append("* UNIT SOURCES")
     for bit in range(7):
         lines.append(f"* bit {bit}")
-        for unit in range(2 ** bit):
-            lines += unit_rows(f"U{bit}_{unit}", f"N{bit}")
+        for index in range(2 ** bit):
+            lines.append(unit(f"U{bit}_{index}", f"N{bit}"))
     lines.append("* fixed unit on X1")
-    lines += unit_rows("Ufixed", "NF")
+    lines.append(unit("Ufixed", "NF"))
     lines.append("")
 
     lines.append("* WIRING")

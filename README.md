@@ -28,34 +28,34 @@ V(OUT) = V(REF) + 10 (V(INP) - V(INN)). A1 and A2 form a gain-of-5 first stage (
 
 Every figure below is from the CI run of 2026-12-25 (`.ci/run`, which calls `make check` and so `signoff run signoff/fantrace.toml`) on the schematic: transistors with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification judges on the extracted op amp (PSRR and the margins) are met on the schematic only. The model is not built.
 
-| Row | Limit | Worst figure | Where | Netlist |
-|---|---|---|---|---|
-| gain_typical | 9.9 to 10.1 V/V | 9.9897 | tt, eoffset +50 mV | schematic |
-| gain | 9.9 to 10.1 V/V | 9.9640 | ff_hot, eoffset +50 mV | schematic |
-| offset_trimmed | 150 uV | 21.1 uV | ff_hot | schematic |
-| offset_trimmed_mismatch | 150 uV | 89.7 uV | tt, sample 4 | schematic |
-| offset_untrimmed (printed) | none | 1598 uV | tt, sample 1 | schematic |
-| offset_held | 600 uV | 38.3 uV | ff_hot, 85 C, 1.98 V | schematic |
-| offset_held_mismatch | 600 uV | 156 uV | tt, -20 C, 1.62 V, sample 4 | schematic |
-| drift (stretch) | 2 uV/C | 0.97 uV/C | tt, sample 4 | schematic |
-| psrr_100k | 40 dB min | 51.1 dB | ss_cold | schematic |
-| cmrr_50hz | 70 dB min | 79.1 dB | tt, sample 2 | schematic |
-| cmrr_50hz_stretch (stretch) | 85 dB min | 79.1 dB, missed | tt, sample 2 | schematic |
-| noise | 5 uVrms | 3.16 uVrms | ss_cold, code 0 | schematic |
-| supply_current | 260 uA | 126.1 uA | tt | schematic |
-| phase_margin_input_cm | 55 deg min | 74.0 deg | ff_hot | schematic |
-| phase_margin_input_dm | 55 deg min | 92.8 deg | ff_hot | schematic |
-| gain_margin_input_cm | 10 dB min | 16.7 dB | ff_hot | schematic |
-| gain_margin_input_dm | 10 dB min | 26.4 dB | ff_hot | schematic |
-| phase_margin_output | 55 deg min | 81.8 deg | ff_hot | schematic |
-| gain_margin_output | 10 dB min | 18.8 dB | ff_hot | schematic |
-| bias_startup | 50 us | 15.0 us | ss_cold | schematic |
-| model_psrr | 3 dB | not built | | model |
-| tail_headroom (own) | 50 mV min | 230.6 mV | ss_cold, eoffset +50 mV | schematic |
-| tail_headroom_cold_low (own) | 50 mV min | 302.6 mV | tt, -20 C, 1.62 V | schematic |
-| trim_span_low (own) | 6 mV min | 11.03 mV | tt | schematic |
-| trim_span_high (own) | 5.9 mV min | 10.87 mV | tt | schematic |
-| trim_lsb_spread (own) | 5% | 2.3% | ss_cold | schematic |
+| Row | Limit | Worst figure | Where | Netlist | Run |
+|---|---|---|---|---|---|
+| gain_typical | 9.9 to 10.1 V/V | 9.9897 | tt, eoffset +50 mV | schematic | CI, 2026-12-25 |
+| gain | 9.9 to 10.1 V/V | 9.9640 | ff_hot, eoffset +50 mV | schematic | CI, 2026-12-25 |
+| offset_trimmed | 150 uV | 21.1 uV | ff_hot | schematic | CI, 2026-12-25 |
+| offset_trimmed_mismatch | 150 uV | 89.7 uV | tt, sample 4 | schematic | CI, 2026-12-25 |
+| offset_untrimmed (printed) | none | 1598 uV | tt, sample 1 | schematic | CI, 2026-12-25 |
+| offset_held | 600 uV | 38.3 uV | ff_hot, 85 C, 1.98 V | schematic | CI, 2026-12-25 |
+| offset_held_mismatch | 600 uV | 156 uV | tt, -20 C, 1.62 V, sample 4 | schematic | CI, 2026-12-25 |
+| drift (stretch) | 2 uV/C | 0.97 uV/C | tt, sample 4 | schematic | CI, 2026-12-25 |
+| psrr_100k | 40 dB min | 51.1 dB | ss_cold | schematic | CI, 2026-12-25 |
+| cmrr_50hz | 70 dB min | 79.1 dB | tt, sample 2 | schematic | CI, 2026-12-25 |
+| cmrr_50hz_stretch (stretch) | 85 dB min | 79.1 dB, missed | tt, sample 2 | schematic | CI, 2026-12-25 |
+| noise | 5 uVrms | 3.16 uVrms | ss_cold, code 0 | schematic | CI, 2026-12-25 |
+| supply_current | 260 uA | 126.1 uA | tt | schematic | CI, 2026-12-25 |
+| phase_margin_input_cm | 55 deg min | 74.0 deg | ff_hot | schematic | CI, 2026-12-25 |
+| phase_margin_input_dm | 55 deg min | 92.8 deg | ff_hot | schematic | CI, 2026-12-25 |
+| gain_margin_input_cm | 10 dB min | 16.7 dB | ff_hot | schematic | CI, 2026-12-25 |
+| gain_margin_input_dm | 10 dB min | 26.4 dB | ff_hot | schematic | CI, 2026-12-25 |
+| phase_margin_output | 55 deg min | 81.8 deg | ff_hot | schematic | CI, 2026-12-25 |
+| gain_margin_output | 10 dB min | 18.8 dB | ff_hot | schematic | CI, 2026-12-25 |
+| bias_startup | 50 us | 15.0 us | ss_cold | schematic | CI, 2026-12-25 |
+| model_psrr | 3 dB | not built | | model | none |
+| tail_headroom (own) | 50 mV min | 230.6 mV | ss_cold, eoffset +50 mV | schematic | CI, 2026-12-25 |
+| tail_headroom_cold_low (own) | 50 mV min | 302.6 mV | tt, -20 C, 1.62 V | schematic | CI, 2026-12-25 |
+| trim_span_low (own) | 6 mV min | 11.03 mV | tt | schematic | CI, 2026-12-25 |
+| trim_span_high (own) | 5.9 mV min | 10.87 mV | tt | schematic | CI, 2026-12-25 |
+| trim_lsb_spread (own) | 5% | 2.3% | ss_cold | schematic | CI, 2026-12-25 |
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Mismatch rows run eight fixed seeds at tt. The planted fault (the bias start-up device removed) makes bias_startup fail, as it must.
 
