@@ -2,7 +2,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all trim test check plots clean
+.PHONY: all trim test check model layout plots crossings records clean
 
 all: check
 
@@ -27,17 +27,57 @@ build/ip/fantrace_trimdac.spice: ip/make_trimdac.py
 	mkdir -p build/ip
 	python3 ip/make_trimdac.py > $@
 
+# VERILOG-A MODEL
+build/fantrace.osdi: model/fantrace.va
+	mkdir -p build
+	openvaf $< -o $@
+
+model: build/fantrace.osdi
+
+# LAYOUT OF THE OP AMP WITH ITS TRIM DAC
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+# Magic in batch mode exits 0 after a Tcl error, so the old layout is removed first and the log is read.
+build/fantrace_opamp.gds: layout/fantrace_opamp.tcl
+	mkdir -p build
+	rm -f $@
+	$(MAGIC) layout/fantrace_opamp.tcl > build/fantrace_opamp.magic.log 2>&1 || { tail -20 build/fantrace_opamp.magic.log; exit 1; }
+	! grep -n "^Error" build/fantrace_opamp.magic.log
+	test -s $@
+
+doc/layout.png: build/fantrace_opamp.gds doc/layout_picture.py
+	$(PYTHON_EXE) doc/layout_picture.py $< $@
+
+layout: build/fantrace_opamp.gds doc/layout.png
+
 # TESTS THEN SIGN-OFF
-check: test build/ip/fantrace_trimdac.spice
+check: test build/ip/fantrace_trimdac.spice build/fantrace_opamp.gds build/fantrace.osdi
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # DATASHEET PLOTS, OUTSIDE CI
-plots: $(VENV)/ready
+plots: $(VENV)/ready build/fantrace.osdi build/fantrace_opamp.gds
 	pip install --quiet --no-cache-dir -r requirements-plots.txt
 	signoff sim signoff/fantrace.toml curves --corner tt
+	signoff sim signoff/fantrace.toml model --corner tt
 	python3 doc/plots.py
+
+# CROSSINGS OF THE RANGES, OUTSIDE CI
+crossings: $(VENV)/ready build/fantrace_opamp.gds
+	python3 -m fantrace.crossings
+
+# LONG RECORDS ON THE MODEL, OUTSIDE CI
+# The card comes from the model bench at tt, on the extracted op amp.
+MODEL_RUN := build/signoff/fantrace.sim.model/spec/model/tt
+
+records: $(VENV)/ready build/fantrace.osdi build/fantrace_opamp.gds
+	pip install --quiet --no-cache-dir -r requirements-plots.txt
+	signoff sim signoff/fantrace.toml model --corner tt
+	cp $(MODEL_RUN)/fantrace_model.spice model/fantrace_tt.spice
+	python3 -m fantrace.records trim model/fantrace_tt.spice build/fantrace.osdi doc/records --runs build/records
+	python3 -m fantrace.records ecg model/fantrace_tt.spice build/fantrace.osdi doc/records --runs build/records
 
 clean:
 	rm -rf build $(VENV)

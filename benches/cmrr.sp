@@ -1,5 +1,6 @@
 fantrace common-mode rejection bench
 .include ../ip/fantrace.spice
+.include electrode.spice
 
 .param eoffset=0
 
@@ -9,19 +10,13 @@ Vsupply vdd 0 {vdd}
 * ELECTRODES
 * The common-mode drive sits on the body electrode, so both signal electrodes follow it.
 Vbody bodydrive 0 dc {vcm} ac 0
-Rs_body bodydrive bodyskin 1k
-Rp_body bodyskin body 620k
-Cp_body bodyskin body 4.7n
+Xelectrode_body bodydrive body electrode
 
 Vcell_inp cellp body dc {eoffset} ac 0.5
-Rs_inp cellp skinp 1k
-Rp_inp skinp inp 620k
-Cp_inp skinp inp 4.7n
+Xelectrode_inp cellp inp electrode
 
 Vcell_inn celln body dc 0 ac 0.5 180
-Rs_inn celln skinn 1k
-Rp_inn skinn inn 620k
-Cp_inn skinn inn 4.7n
+Xelectrode_inn celln inn electrode
 
 * REFERENCE AND LOAD
 Vref refdrive 0 {vref}
@@ -54,8 +49,22 @@ alter @vbody[acmag] = 1
 ac lin 1 50 50
 let gain_cm = mag((v(out) - v(ref)) / v(bodydrive))
 
-let cmrr_db = abs(20 * log10(ac1.gain_dm / gain_cm))
+* Signed, so that a common-mode gain above the differential gain reads below 0 dB.
+let cmrr_db = 20 * log10(ac1.gain_dm / gain_cm)
 echo "cmrr_50hz_db = $&cmrr_db"
+
+* SHARES, INPUT-REFERRED, PPM OF THE COMMON MODE
+* Each input op amp's share is its own input error (INP - FB1 for A1), with the sign that it
+* takes in INP - INN. The rest is the difference stage: the R3/R4 bridge, REF's source and A3.
+let referred = ((v(out) - v(ref)) / v(bodydrive)) / ac1.gain_dm * 1e6
+let share_a1 = real(-(v(inp) - v(xdut.fb1)) / v(bodydrive)) * 1e6
+let share_a2 = real((v(inn) - v(xdut.fb2)) / v(bodydrive)) * 1e6
+let share_total = real(referred)
+let share_rest = share_total - share_a1 - share_a2
+echo "cmrr_share_a1_ppm = $&share_a1"
+echo "cmrr_share_a2_ppm = $&share_a2"
+echo "cmrr_share_rest_ppm = $&share_rest"
+echo "cmrr_share_total_ppm = $&share_total"
 quit 0
 .endc
 

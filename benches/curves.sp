@@ -1,5 +1,6 @@
 fantrace datasheet curves
 .include ../ip/fantrace.spice
+.include electrode.spice
 
 .param eoffset=0
 
@@ -11,19 +12,13 @@ Vsupply vdd 0 dc {vdd} ac 0
 * ELECTRODES
 * Electrode resistors are silent, so the noise curve is the amplifier's own.
 Vbody bodydrive 0 {vcm}
-Rs_body bodydrive bodyskin 1k noisy=0
-Rp_body bodyskin body 620k noisy=0
-Cp_body bodyskin body 4.7n
+Xelectrode_body bodydrive body electrode noisy=0
 
 Vcell_inp cellp body dc {eoffset} ac 0.5
-Rs_inp cellp skinp 1k noisy=0
-Rp_inp skinp inp 620k noisy=0
-Cp_inp skinp inp 4.7n
+Xelectrode_inp cellp inp electrode noisy=0
 
 Vcell_inn celln body dc 0 ac 0.5 180
-Rs_inn celln skinn 1k noisy=0
-Rp_inn skinn inn 620k noisy=0
-Cp_inn skinn inn 4.7n
+Xelectrode_inn celln inn electrode noisy=0
 
 * REFERENCE AND LOAD
 Vref refdrive 0 {vref}

@@ -1,5 +1,6 @@
 fantrace tail headroom bench
 .include ../ip/fantrace.spice
+.include electrode.spice
 
 .param eoffset=0
 
@@ -8,19 +9,13 @@ Vsupply vdd 0 pwl(0 0 10u {vdd})
 
 * ELECTRODES
 Vbody bodydrive 0 {vcm}
-Rs_body bodydrive bodyskin 1k
-Rp_body bodyskin body 620k
-Cp_body bodyskin body 4.7n
+Xelectrode_body bodydrive body electrode
 
 Vcell_inp cellp body {eoffset}
-Rs_inp cellp skinp 1k
-Rp_inp skinp inp 620k
-Cp_inp skinp inp 4.7n
+Xelectrode_inp cellp inp electrode
 
 Vcell_inn celln body 0
-Rs_inn celln skinn 1k
-Rp_inn skinn inn 620k
-Cp_inn skinn inn 4.7n
+Xelectrode_inn celln inn electrode
 
 * REFERENCE AND LOAD
 Vref refdrive 0 {vref}
@@ -30,12 +25,22 @@ Cload out 0 20p
 * MACRO AT MID-CODE
 Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 fantrace
 
+* TAIL SOURCE COPIES
+* Copies of M7 biased from nets, because the op amp's own devices lose their names once it is extracted.
+Evbp vbp_copy 0 xdut.vbp 0 1
+Etail_a1 tail_a1 0 xdut.xa1.tail 0 1
+Etail_a2 tail_a2 0 xdut.xa2.tail 0 1
+Etail_a3 tail_a3 0 xdut.xa3.tail 0 1
+XM7_a1 tail_a1 vbp_copy vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XM7_a2 tail_a2 vbp_copy vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XM7_a3 tail_a3 vbp_copy vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
 .control
 set num_threads=1
 save v(vdd) v(xdut.vbp) v(xdut.vbn)
-save @m.xdut.xa1.xm7.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xa1.xm7.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xa2.xm7.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xa2.xm7.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xa3.xm7.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xa3.xm7.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xm7_a1.msky130_fd_pr__pfet_01v8[vds] @m.xm7_a1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xm7_a2.msky130_fd_pr__pfet_01v8[vds] @m.xm7_a2.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xm7_a3.msky130_fd_pr__pfet_01v8[vds] @m.xm7_a3.msky130_fd_pr__pfet_01v8[vdsat]
 tran 0.5u 300u 0 0.5u
 
 * BIAS CHECK
@@ -49,9 +54,9 @@ end
 
 * TAIL MARGIN
 * ngspice gives a pfet's vds and vdsat type-normalised (positive), so magnitudes keep either sign safe.
-let margin_a1 = abs(@m.xdut.xa1.xm7.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xa1.xm7.msky130_fd_pr__pfet_01v8[vdsat][last])
-let margin_a2 = abs(@m.xdut.xa2.xm7.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xa2.xm7.msky130_fd_pr__pfet_01v8[vdsat][last])
-let margin_a3 = abs(@m.xdut.xa3.xm7.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xdut.xa3.xm7.msky130_fd_pr__pfet_01v8[vdsat][last])
+let margin_a1 = abs(@m.xm7_a1.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xm7_a1.msky130_fd_pr__pfet_01v8[vdsat][last])
+let margin_a2 = abs(@m.xm7_a2.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xm7_a2.msky130_fd_pr__pfet_01v8[vdsat][last])
+let margin_a3 = abs(@m.xm7_a3.msky130_fd_pr__pfet_01v8[vds][last]) - abs(@m.xm7_a3.msky130_fd_pr__pfet_01v8[vdsat][last])
 let least = margin_a1
 if margin_a2 < least
   let least = margin_a2

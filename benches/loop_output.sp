@@ -1,5 +1,6 @@
 fantrace output stage loop gain bench
 .include ../ip/fantrace.spice
+.include electrode.spice
 
 .param eoffset=0
 
@@ -8,19 +9,13 @@ Vsupply vdd 0 {vdd}
 
 * ELECTRODES
 Vbody bodydrive 0 {vcm}
-Rs_body bodydrive bodyskin 1k
-Rp_body bodyskin body 620k
-Cp_body bodyskin body 4.7n
+Xelectrode_body bodydrive body electrode
 
 Vcell_inp cellp body {eoffset}
-Rs_inp cellp skinp 1k
-Rp_inp skinp inp 620k
-Cp_inp skinp inp 4.7n
+Xelectrode_inp cellp inp electrode
 
 Vcell_inn celln body 0
-Rs_inn celln skinn 1k
-Rp_inn skinn inn 620k
-Cp_inn skinn inn 4.7n
+Xelectrode_inn celln inn electrode
 
 * REFERENCE AND LOAD
 Vref refdrive 0 {vref}

@@ -1,5 +1,6 @@
 fantrace noise bench
 .include ../ip/fantrace.spice
+.include electrode.spice
 
 .param eoffset=0
 .param electrode_noisy=0
@@ -12,19 +13,13 @@ Vsupply vdd 0 {vdd}
 
 * ELECTRODES
 Vbody bodydrive 0 {vcm}
-Rs_body bodydrive bodyskin 1k noisy={electrode_noisy}
-Rp_body bodyskin body 620k noisy={electrode_noisy}
-Cp_body bodyskin body 4.7n
+Xelectrode_body bodydrive body electrode noisy={electrode_noisy}
 
 Vcell_inp cellp body dc {eoffset} ac 1
-Rs_inp cellp skinp 1k noisy={electrode_noisy}
-Rp_inp skinp inp 620k noisy={electrode_noisy}
-Cp_inp skinp inp 4.7n
+Xelectrode_inp cellp inp electrode noisy={electrode_noisy}
 
 Vcell_inn celln body dc 0
-Rs_inn celln skinn 1k noisy={electrode_noisy}
-Rp_inn skinn inn 620k noisy={electrode_noisy}
-Cp_inn skinn inn 4.7n
+Xelectrode_inn celln inn electrode noisy={electrode_noisy}
 
 * REFERENCE AND LOAD
 Vref refdrive 0 {vref}

@@ -45,7 +45,7 @@ Xvbn_ref VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 
 * VCN
 Xvcn_source VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ I_B
-Xvcn_ref VCN VCN cascode VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference device of VCN
+Xvcn_ref VCN VCN cascode VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ reference device of VCN
 
 * I_B and the CTAT share both flow in this string, so the cascode source stays near
 * 0.37 V from -20 to 85 C instead of following the PTAT current alone.

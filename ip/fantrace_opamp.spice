@@ -34,8 +34,8 @@ XM11c X2 GS S11c VSS sky130_fd_pr__nfet_01v8 w=14 l=20 ad=4.06 as=4.06 pd=28.58 
 XM11c_low S11c GS VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * CASCODES
-XM3 Y1 VCN X1 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; VCN reference density at 3 uA
-XM4 Y2 VCN X2 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM3 Y1 VCN X1 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; Vt mismatch of M3/M4 sets the CMRR at ff_hot
+XM4 Y2 VCN X2 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * MIRROR
 XM5 Y1 Y1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; low gm for offset, Vsd,sat under Vsg of M8
@@ -47,7 +47,16 @@ XM9 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=9.28 as=9.28 pd=64.
 
 * COMPENSATION
 * Cc returns to X2, the source of M4, and never to the driver gate.
-XCc OUT X2 sky130_fd_pr__cap_mim_m3_1 w=80 l=80 ; 12.8 pF, crossover a third of the input pole
+* The kit's MIM generator stops at 30 um a side, so Cc is nine repeated units.
+XCc1 OUT X2 sky130_fd_pr__cap_mim_m3_1 w=26.67 l=26.67 ; 12.8 pF in all, crossover a third of the input pole
+XCc2 OUT X2 sky130_fd_pr__cap_mim_m3_1 w=26.67 l=26.67
+XCc3 OUT X2 sky130_fd_pr__cap_mim_m3_1 w=26.67 l=26.67
+XCc4 OUT X2 sky130_fd_pr__cap_mim_m3_1 w=26.67 l=26.67
+XCc5 OUT X2 sky130_fd_pr__cap_mim_m3_1 w=26.67 l=26.67
+XCc6 OUT X2 sky130_fd_pr__cap_mim_m3_1 w=26.67 l=26.67
+XCc7 OUT X2 sky130_fd_pr__cap_mim_m3_1 w=26.67 l=26.67
+XCc8 OUT X2 sky130_fd_pr__cap_mim_m3_1 w=26.67 l=26.67
+XCc9 OUT X2 sky130_fd_pr__cap_mim_m3_1 w=26.67 l=26.67
 
 * TRACKING BIAS
 * M12 replicates one tail finger and M13 follows the plus input, so the sinks track a starved tail.
@@ -58,10 +67,5 @@ XM14_low S14 GS VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=20 ad=4.06 as=4.06 pd=28.
 
 * TRIM DAC
 Xdac VDD VSS X1 X2 VBT T6 T5 T4 T3 T2 T1 T0 fantrace_trimdac
-
-* WIRING
-Cw_OUT OUT VSS 20f ; wire estimate, goes when drawn
-Cw_INP INP VSS 10f ; wire estimate, goes when drawn
-Cw_INN INN VSS 10f ; wire estimate, goes when drawn
 
 .ends fantrace_opamp

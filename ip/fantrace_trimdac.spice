@@ -174,9 +174,4 @@ XU6_63 N6 VBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps
 * fixed unit on X1
 XUfixed NF VBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRING
-Cw_X1 X1 VSS 15f ; wire estimate, goes when drawn
-Cw_X2 X2 VSS 15f ; wire estimate, goes when drawn
-Cw_VBT VBT VSS 20f ; wire estimate, goes when drawn
-
 .ends fantrace_trimdac

@@ -40,11 +40,6 @@ def main():
     lines.append(unit("Ufixed", "NF"))
     lines.append("")
 
-    lines.append("* WIRING")
-    lines.append("Cw_X1 X1 VSS 15f ; wire estimate, goes when drawn")
-    lines.append("Cw_X2 X2 VSS 15f ; wire estimate, goes when drawn")
-    lines.append("Cw_VBT VBT VSS 20f ; wire estimate, goes when drawn")
-    lines.append("")
     lines.append(".ends fantrace_trimdac")
     sys.stdout.write("\n".join(lines) + "\n")
 
