@@ -2,6 +2,8 @@ import os
 import re
 import subprocess
 
+import numpy as np
+
 RESULT = re.compile(r"^result\s+(\w+)\s+(\S+)\s*$")
 FAILURE = re.compile(r"^\s*(error\b|fatal\b|.*simulation\(s\) aborted|.*timestep too small"
                      r"|.*singular matrix|.*no such vector)", re.IGNORECASE)
@@ -58,3 +60,36 @@ def run(deck, folder, stem, names, timeout=600):
         return parse(log, names)
     except SimulationError as error:
         raise SimulationError(f"{stem}: {error}") from None
+
+
+def read_table(path, scale, columns, rows=2):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    The first column must be the named scale and rise. Every named column must be
+    there, every value finite, and at least `rows` rows present.
+    """
+    if not os.path.isfile(path):
+        raise SimulationError(f"{path}: no such table")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise SimulationError(f"{path}: empty table")
+    names, body = [name.lower() for name in lines[0]], lines[1:]
+    if names[0] != scale:
+        raise SimulationError(f"{path}: the first column is {names[0]}, not {scale}")
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise SimulationError(f"{path}: no column " + ", ".join(missing))
+    if len(body) < rows:
+        raise SimulationError(f"{path}: {len(body)} rows, needs {rows}")
+    try:
+        values = np.array([[float(word) for word in line] for line in body])
+    except ValueError:
+        raise SimulationError(f"{path}: a value is not a number") from None
+    if values.ndim != 2 or values.shape[1] != len(names):
+        raise SimulationError(f"{path}: rows of unequal length")
+    if not np.all(np.isfinite(values)):
+        raise SimulationError(f"{path}: a value is not finite")
+    if np.any(np.diff(values[:, 0]) <= 0):
+        raise SimulationError(f"{path}: the {scale} does not rise")
+    return {name: values[:, names.index(name)] for name in [scale, *columns]}

@@ -4,7 +4,9 @@ import re
 import sys
 
 LINE = re.compile(r"^(inoise_total\S*)\s*=\s*(\S+)\s*$")
-BLOCK = re.compile(r"\.xdut\.x(\w+?)\.(xdac\.)?")
+# An extracted op amp is flat, so its DAC's devices can't be told from its own. Each DAC is
+# counted with its op amp on the schematic too, so the shares read the same on both netlists.
+BLOCK = re.compile(r"\.xdut\.x([^.\s]+)\.")
 MOS_PARTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb",
              "rd", "rg", "rs"}
 RESISTOR_PARTS = ("_thermal", "_1overf")
@@ -46,13 +48,11 @@ def is_part(name):
 
 def block_of(name):
     match = BLOCK.search(name)
-    if not match:
-        return "bench"
-    return match.group(1) + ("_dac" if match.group(2) else "")
+    return match.group(1) if match else "bench"
 
 
 def shares(values):
-    """Root-sum-square input noise of each block, with each DAC apart from its op amp."""
+    """Root-sum-square input noise of each block of the top cell, and of the bench."""
     power = {}
     for name, value in values.items():
         if is_part(name):

@@ -4,6 +4,8 @@ import sys
 import numpy as np
 from scipy import linalg
 
+from fantrace.ngspice import SimulationError, read_table
+
 FREQUENCY = 40.0
 FIT_START = 25e-3
 FIT_STOP = 75e-3
@@ -16,24 +18,11 @@ class FitError(Exception):
 
 def read_columns(path):
     """Time, vin and vout from an ngspice wrdata file with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise FitError(f"{path} is missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 2:
-        raise FitError(f"{path} holds no data")
-    names = [name.lower() for name in lines[0]]
     try:
-        columns = [names.index(name) for name in ("time", "vin", "vout")]
-    except ValueError:
-        raise FitError(f"{path} lacks a time, vin or vout column") from None
-    try:
-        data = np.array([[float(row[i]) for i in columns] for row in lines[1:]])
-    except (ValueError, IndexError):
-        raise FitError(f"{path} has a line that is not numbers") from None
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"{path} holds a value that is not finite")
-    return data[:, 0], data[:, 1], data[:, 2]
+        table = read_table(path, "time", ("vin", "vout"))
+    except SimulationError as error:
+        raise FitError(str(error)) from None
+    return table["time"], table["vin"], table["vout"]
 
 
 def phasor(time, signal, frequency=FREQUENCY):

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -6,7 +7,7 @@ from fantrace.ngspice import SimulationError, run
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
-DRIFT_TEMPS = (-20.0, 85.0)
+DRIFT_TEMPS = (-20.0, 27.0, 85.0)
 IDD_MIN = 50e-6   # bias up: three op amps draw well above this
 REPEAT_TOLERANCE = 1e-9
 
@@ -14,15 +15,9 @@ BENCH = """
 * BENCH LOAD, INPUTS SHORTED AT THE BODY
 vsupply vdd 0 {{vdd}}
 vcommon common 0 {{vcm}}
-rbias_s common bias_a 1k
-rbias_p bias_a body 620k
-cbias_p bias_a body 4.7n
-rinp_p body inp_a 620k
-cinp_p body inp_a 4.7n
-rinp_s inp_a inp 1k
-rinn_p body inn_a 620k
-cinn_p body inn_a 4.7n
-rinn_s inn_a inn 1k
+xelectrode_body common body electrode
+xelectrode_inp body inp electrode
+xelectrode_inn body inn electrode
 vreference refsource 0 {{vref}}
 rreference refsource ref 10
 cload out 0 20p
@@ -55,27 +50,45 @@ def pins(code):
     return "\n".join(lines)
 
 
-def deck(header, netlist, top, code, temp, vdd):
+def deck(files, code, temp, vdd):
+    header, netlist, top, electrode = files
     return (f"fantrace offset at code {code}, {temp:g} C, {vdd:g} V\n"
             f".include {header}\n"
             f".temp {temp:g}\n"
             f".param vdd={vdd:g}\n"
             f".include {netlist}\n"
             f".include {top}\n"
+            f".include {electrode}\n"
             + BENCH.format(pins=pins(code)))
+
+
+def box_drift(offsets):
+    """Drift in V/C by the box method: (largest - smallest offset) / temperature span.
+
+    offsets holds (temperature, offset) pairs, one at each of DRIFT_TEMPS, in any order.
+    """
+    temps = sorted(temp for temp, _ in offsets)
+    if temps != sorted(DRIFT_TEMPS):
+        raise TrimError(f"drift needs one offset at each of {DRIFT_TEMPS} C, got {temps}")
+    values = []
+    for temp, offset in offsets:
+        if not isinstance(offset, (int, float)) or not math.isfinite(offset):
+            raise TrimError(f"offset at {temp:g} C is not a finite number: {offset!r}")
+        values.append(offset)
+    return (max(values) - min(values)) / (max(temps) - min(temps))
 
 
 class Amplifier:
     """The macro on transistors at one corner, measured with its inputs shorted."""
 
-    def __init__(self, header, netlist, top, folder):
-        self.header, self.netlist, self.top, self.folder = header, netlist, top, folder
+    def __init__(self, files, folder):
+        self.files, self.folder = files, folder
         self.count = 0
 
     def offset(self, code, temp=TRIM_TEMP, vdd=TRIM_VDD):
         self.count += 1
         stem = f"offset_{self.count:02d}"
-        text = deck(self.header, self.netlist, self.top, code, temp, vdd)
+        text = deck(self.files, code, temp, vdd)
         values = run(text, self.folder, stem, ("vos", "idd"))
         if values["idd"] < IDD_MIN:
             raise SimulationError(f"{stem}: supply current {values['idd'] * 1e6:.2f} uA, "
@@ -101,15 +114,18 @@ def environment():
     top = os.path.abspath(os.path.join("ip", "fantrace.spice"))
     if not os.path.isfile(top):
         raise TrimError(f"no top level at {top}")
+    electrode = os.path.abspath(os.path.join("benches", "electrode.spice"))
+    if not os.path.isfile(electrode):
+        raise TrimError(f"no electrode model at {electrode}")
     header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
     netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
-    return header, netlist, top, os.environ["SIGNOFF_DIR"], temp, vdd
+    return (header, netlist, top, electrode), os.environ["SIGNOFF_DIR"], temp, vdd
 
 
 def main():
     try:
-        header, netlist, top, folder, temp, vdd = environment()
-        amplifier = Amplifier(header, netlist, top, folder)
+        files, folder, temp, vdd = environment()
+        amplifier = Amplifier(files, folder)
 
         untrimmed = amplifier.offset(search.MID_CODE)
         print(f"untrimmed at code {search.MID_CODE}: {untrimmed * 1e6:.1f} uV", flush=True)
@@ -134,8 +150,9 @@ def main():
 
         drift = None
         if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
-            cold, hot = (amplifier.offset(code, t, TRIM_VDD) for t in DRIFT_TEMPS)
-            drift = (hot - cold) / (DRIFT_TEMPS[1] - DRIFT_TEMPS[0])
+            offsets = [(t, trimmed if t == TRIM_TEMP else amplifier.offset(code, t, TRIM_VDD))
+                       for t in DRIFT_TEMPS]
+            drift = box_drift(offsets)
     except (TrimError, SimulationError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -145,7 +162,7 @@ def main():
     print(f"offset_trimmed_uv = {abs(trimmed) * 1e6:.2f}")
     print(f"offset_held_uv = {abs(held) * 1e6:.2f}")
     if drift is not None:
-        print(f"drift_uv_per_c = {abs(drift) * 1e6:.3f}")
+        print(f"drift_uv_per_c = {drift * 1e6:.3f}")
     return 0
 
 

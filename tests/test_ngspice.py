@@ -22,6 +22,35 @@ def test_bad_log_fails(cases, name):
         ngspice.parse((cases / name).read_text(), ("vos", "idd"))
 
 
+# WRDATA TABLES
+def test_table_read(cases):
+    table = ngspice.read_table(cases / "wrdata_good.txt", "frequency", ("dm_real", "dm_imag"))
+    assert table["frequency"].tolist() == [1.0, 10.0, 100.0]
+    assert table["dm_real"][0] == pytest.approx(9.9919064921)
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_cut.txt", "wrdata_nan.txt",
+                                  "wrdata_falling.txt", "empty.log", "no_such_table.txt"])
+def test_bad_table_fails(cases, name):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_table(cases / name, "frequency", ("dm_real", "dm_imag"))
+
+
+def test_missing_column_fails(cases):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_table(cases / "wrdata_good.txt", "frequency", ("vdd_real",))
+
+
+def test_wrong_scale_fails(cases):
+    with pytest.raises(ngspice.SimulationError, match="not time"):
+        ngspice.read_table(cases / "wrdata_good.txt", "time", ("dm_real",))
+
+
+def test_short_table_fails(cases):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_table(cases / "wrdata_good.txt", "frequency", ("dm_real",), rows=20)
+
+
 # NGSPICE RUNS
 def test_run_reads_a_result(cases, tmp_path):
     values = ngspice.run((cases / "divider.sp").read_text(), str(tmp_path), "divider", ("mid",))

@@ -1,16 +1,29 @@
+import math
+
 import pytest
 
 from fantrace import noiseshares
 
+# A1's own devices give 3.0 uV and its DAC 1.2 uV
+A1 = math.sqrt(3.0 ** 2 + 1.2 ** 2) * 1e-6
+
 
 def test_shares_by_block(cases):
     result = noiseshares.shares(noiseshares.read(str(cases / "noise_devices.txt")))
-    assert result["a1"] == pytest.approx(3.0e-6)
-    assert result["a1_dac"] == pytest.approx(1.2e-6)
+    assert result["a1"] == pytest.approx(A1)
     assert result["a2"] == pytest.approx(3.6e-6)
     assert result["gain"] == pytest.approx(0.8e-6)
     assert result["bench"] == 0.0
-    assert "a3" not in result
+    assert set(result) == {"a1", "a2", "gain", "bench"}
+
+
+def test_extracted_names_give_the_same_shares(cases):
+    schematic = noiseshares.shares(noiseshares.read(str(cases / "noise_devices.txt")))
+    flat = noiseshares.shares(noiseshares.read(str(cases / "noise_devices_flat.txt")))
+    assert flat == pytest.approx(schematic)
+    assert noiseshares.block_of("inoise_total.m.xdut.xa1.x217.msky130_fd_pr__nfet_01v8.1overf") == "a1"
+    assert noiseshares.block_of("inoise_total.m.xdut.xa1.xdac.xu0.msky130_fd_pr__nfet_01v8.1overf") == "a1"
+    assert noiseshares.block_of("inoise_total_r.xelectrode_inp.rs_thermal") == "bench"
 
 
 def test_device_sums_are_not_counted_twice(cases):
@@ -49,4 +62,5 @@ def test_figures_printed(cases, tmp_path, monkeypatch, capsys):
     assert noiseshares.main() == 0
     lines = capsys.readouterr().out.splitlines()
     assert "noise_a2_uvrms = 3.6" in lines
-    assert "noise_a1_dac_uvrms = 1.2" in lines
+    assert "noise_a1_uvrms = 3.231" in lines
+    assert not any(line.startswith("noise_a1_dac") for line in lines)
