@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (fantrace architecture) was reviewed before any circuit work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (C1, C2). Each finding below names the test or run that covers it and its present result. Results are from the CI run described in the README (schematic netlists, estimated wire loads, nothing extracted yet) unless the entry says otherwise.
+The plan (fantrace architecture) was reviewed before any circuit work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (C1, C2). The landed first cut was then read and its CI run repeated (D1 to D4), and the layout and model plan was reviewed by working cases by hand (L1 to L7, N1 and N2). Each finding below names the test or run that covers it and its present result. Results are from the CI run named in the README, with the op amp extracted from its layout and the bias and gain network as schematic, unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -18,52 +18,136 @@ The plan (fantrace architecture) was reviewed before any circuit work by reviewe
      - Serious
      - lvt devices for the pair, mirror and driver, the pair's n-well on its common source, and the tracking bias M12 to M14 kept. A3's input range is in the operating-point table with at least 50 mV of tail margin.
      - Rows tail_headroom (every corner, eoffset of either sign) and tail_headroom_cold_low (tt, -20 C, 1.62 V), and the gain row at ss_cold with the offset on one electrode.
-     - Met. Least tail margin 230.6 mV at ss_cold (eoffset +0.05 V), 302.6 mV at tt, -20 C, 1.62 V. Gain 9.9889 at ss_cold.
+     - Met. Least tail margin 230.2 mV at ss_cold (eoffset +0.05 V), 302.5 mV at tt, -20 C, 1.62 V. Gain 9.9654 to 9.9923 over the corners.
    * - R2
      - With 50 kOhm units the follower loop closes through 200 kOhm into 1 to 5 pF of gate, a pole at 0.15 to 0.85 MHz inside a 1 MHz crossover. Phase margin fails at ss_cold.
      - Serious
      - 12.5 kOhm units (R1 = 50 kOhm, R3 || R4 = 33 kOhm), and the feedback pole at least three times above crossover at ss_cold.
      - loop_input (common and differential mode) and loop_output on the whole macro at every corner, with the pair at its final size.
-     - Met. Least phase margin 74.0 deg (common mode, ff_hot), least gain margin 16.7 dB. The pole sits 3.6 times above crossover at ss_cold (op amp run, stand-in bias).
+     - Met on the extracted op amp. Least phase margin 79.1 deg (common mode, ff_hot), least gain margin 15.0 dB (common mode, ff_hot). The pole sat 3.6 times above crossover at ss_cold in an earlier op amp run with a stand-in bias (schematic).
    * - R3
      - A DAC fed from the PTAT pair current has a step that grows with T while the offset it cancels is flat, leaving 3.3 uV/C per mV trimmed and failing the held-offset row for about one sample set in three.
      - Serious
      - VBT from a current that tracks gm(M1), so the DAC step in volts stays within 5% from -20 to 85 C. The plan's rule (I_T x T / I_B flat) assumed a pair in weak inversion. This pair is not, so the rule is now the step itself (see the design notes).
      - Row trim_lsb_spread (dac bench, every corner); the unit test of a synthetic DAC whose step scales with T (flat 3 mV leaves 0.58 mV at 85 C); rows offset_held and offset_held_mismatch on 8 samples.
-     - Met. Step spread 2.3% at worst (ss_cold). Held offset 156 uV at worst of 8 samples (limit 600). Unit test passes.
+     - Met. Step spread 2.4% at worst (ss_cold). Held offset 125 uV at worst of 8 samples (limit 600). Unit test passes.
    * - R4
      - A3 was counted at 0.5 uVrms where it reaches the input times 0.3 (0.85 uVrms), and the DAC's noise grows with the trim. The total reached 4.0 to 4.6 uVrms against a 4 uVrms target.
      - Minor
      - New split (A1, A2 2.5 each, A3 0.85, network 0.3, DAC 0.8), and a large VBT reference (48 units at 0.4 uA).
      - The noise bench, which prints each block's share and runs at codes 0, 64 and 127 at every corner in CI (C1).
-     - Met. 3.16 uVrms at worst (ss_cold, code 0). At tt and code 64: A1 and A2 1.76 each, their DACs 0.45 each, A3 0.53, network 0.25.
+     - Met. 3.12 uVrms at worst (ss_cold). At tt and code 64: A1 and A2 1.77 each with their DACs, A3 0.53, network 0.25.
    * - R5
      - The DAC current was given as a few hundred nA where 6 mV x gm1 is 0.9 to 1.8 uA, so a DAC sized from it would span 3 to 6 times short.
      - Minor
      - DAC current from gm1 at the chosen bias (8.3 nA a unit at tt).
      - Rows trim_span_low and trim_span_high (dac bench, every corner).
-     - Met. Span 11.0 mV below and 10.9 mV above mid-code at the worst corner (tt).
+     - Met. Span 11.04 mV below and 10.87 mV above mid-code at the worst corner (tt).
    * - R6
      - A plain binary search can stop a full step from the best code, 141 uV with a DNL gap at the MSB.
      - Minor
      - The search ends by comparing the codes on either side of its result and keeps the smallest offset.
      - Unit tests of a synthetic DAC with a gap at the MSB, offsets of both signs, against every code, and a test that plain binary search misses there; rows offset_trimmed and offset_trimmed_mismatch.
-     - Met. Tests pass. Trimmed offset 89.7 uV at worst of 8 samples (limit 150).
+     - Met. Tests pass. Trimmed offset 79.5 uV at worst of 8 samples (limit 150).
    * - R7
      - 384 DAC gates put tens of pF on VBT. From a reference at one unit's current it settles in about half a millisecond, so a trim could compare codes mid-settling.
      - Minor
      - VBT's reference carries 0.4 uA (48 units), with a precharge during start-up, and the start-up figure is the last of the four lines to settle.
      - The startup bench, which prints each line's settling and the last as bias_settle_us, and the planted fault that removes the start-up device.
-     - Met. 15.0 us at worst (ss_cold), VBT 13.2 us at tt. The fault makes the row fail (120 us window at tt, 78.5 us at ff_hot).
+     - Met. 17.0 us at worst (ss_cold), VBT 15.1 us at tt. The fault makes the row fail (120 us window at tt, 55.7 us at best over the corners).
    * - C1
      - The noise deck ran at mid-code, where VBT's noise splits equally between X1 and X2 and cancels. A trimmed part sees the trim voltage times the relative noise of VBT.
      - Minor
      - The noise deck runs at codes 0, 64 and 127 and prints the largest as noise_uvrms.
      - The noise row at every corner.
-     - Met. Codes 0 and 127 read about 10% above mid-code (2.91 against 2.63 uVrms at tt).
+     - Met. Codes 0 and 127 read about 11% above mid-code (2.85 against 2.57 uVrms at tt).
    * - C2
      - PSRR at 100 kHz had no defined reference gain. Dividing by 10 instead of the actual signal gain at 100 kHz reads about 7 dB better.
      - Minor
      - psrr_100k_db is the differential gain at 100 kHz over the VDD-to-OUT gain at 100 kHz, both measured in one deck. The model bench must use the same definition when it is built.
-     - The psrr row at every corner; the model bench is listed in signoff/pending.
-     - Met on the schematic. 51.1 dB at worst (ss_cold). The model is not built yet.
+     - The psrr row at every corner, and the model bench, which measures both gains in one deck with the trim pins on the rails, as the psrr bench does.
+     - Met on the extracted op amp. 49.4 dB at worst (ss_cold). The model bench's transistor figures equal the psrr bench's at every corner (54.01, 49.37 and 58.25 dB at tt, ss_cold and ff_hot), and the model row reads 0.43 dB at worst (limit 3).
+   * - D1
+     - The cmrr bench printed abs(20 log10(Adm / Acm)), so a common-mode gain above the differential gain read as a large positive rejection and passed.
+     - Serious
+     - The bench prints the signed figure, 20 log10(Adm / Acm), with A1's and A2's signed shares beside it.
+     - Rows cmrr_50hz and cmrr_50hz_stretch at every corner, 8 samples each.
+     - Met. Signed figures, 75.3 dB at worst (ff_hot, sample 7). A1's and A2's shares are printed at every corner (datasheet, Common-mode rejection).
+   * - D2
+     - The drift figure was the slope between -20 and 85 C alone, so a bowed offset with equal ends (+100 uV at both ends, 0 at 27 C) read 0 uV/C.
+     - Minor
+     - Box method: (largest minus smallest held offset over -20, 27 and 85 C) / 105 C, in a function of its own.
+     - Unit tests on a bowed and a monotonic synthetic curve, each in both orders, and on a missing or non-finite point; the drift row.
+     - Tests pass (bowed curve 0.952 uV/C in both orders, monotonic curves 2.0 uV/C). Drift 1.16 uV/C at worst of 8 samples (stretch limit 2).
+   * - D3
+     - Eleven decks and the trim bench repeated the electrode network line for line, so a change to the bench model had to be made twelve times.
+     - Minor
+     - One electrode subcircuit (Rs, Rp and Cp, with a noisy switch) that every deck includes and the trim bench's deck includes too. The half-cell source stays in each deck, which drives it by name.
+     - Reading, and every bench's figures at tt compared before and after the change.
+     - Done. Every figure at tt read the same to the last printed digit before and after the change (schematic runs, bench by bench).
+   * - D4
+     - CMRR under mismatch at ff_hot (68.4 dB worst of 8) was outside every row, since the row sampled tt only.
+     - Serious
+     - The locked cmrr rows sample 8 seeds at tt, ss_cold and ff_hot. The cause was the Vt mismatch of the cascodes M3/M4 (see L5), now W = 40, L = 1.
+     - Row cmrr_50hz at every corner on the extracted op amp.
+     - Met. 75.3 dB at ff_hot, 80.6 dB at tt and 80.8 dB at ss_cold, worst of 8 each (limit 70).
+   * - L1
+     - One n-well for the pair, the tail and the replica would forward-bias the tail's junction by about 0.85 V and give three wrong bulks.
+     - Serious
+     - The pair alone in its n-well on TAIL, M7 and M12 in a VDD well, M13 in its own well on S12.
+     - LVS of the drawn op amp in the analog configuration; supply_current on the extracted op amp.
+     - Met. LVS matches 197 devices and 16 ports, bulks included. Supply current 126.1 uA at tt.
+   * - L2
+     - The kit's MIM generator stops at 30 um a side and silently draws 30 x 30 um when asked for more, so an 80 um Cc would extract at a seventh of its value.
+     - Serious
+     - Cc is nine repeated 26.67 um units in the schematic and a 3 x 3 array in the layout.
+     - LVS (nine units of 26.67 x 26.67 um match); the margin rows on the extracted op amp.
+     - Met. LVS matches the nine units, and the margin rows are met on the extracted op amp (15.0 dB and 79.1 deg at worst).
+   * - L3
+     - The headroom bench read @m...xm7...[vds] and [vdsat] inside the op amp, names that the flat extracted netlist does not keep.
+     - Serious
+     - The bench holds copies of M7 of its own, biased from the nets vbp, vdd and each op amp's TAIL, and reads their margin. No bench reads a device inside the op amp, and the noise shares fold each DAC into its op amp.
+     - Rows tail_headroom and tail_headroom_cold_low on the extracted op amp.
+     - Met on the extracted op amp. 230.2 mV at ss_cold and 302.5 mV at tt, -20 C, 1.62 V. On the schematic the new figures equal the old ones at all three corners.
+   * - L4
+     - A fault patched into the schematic alone moves nothing once every bench simulates the extracted op amp.
+     - Serious
+     - Both faults patch the layout script and rebuild the layout in their build step. The Cc fault patches the schematic and the layout script together (Cc's bottom plates on Y2 in both), so LVS still matches and only the simulation can find it.
+     - The Cc fault's two entries in the models configuration, at psrr_100k and at model_own_psrr (the fitted model's own PSRR at 100 kHz, 40 dB); the layout fault of the analog configuration (the DAC's fixed unit switched onto X2), which LVS catches.
+     - All caught. With Cc on Y2 the transistors read 30.3, 26.9 and 33.5 dB at 100 kHz and the model 29.3, 25.2 and 32.9 dB (tt, ss_cold, ff_hot), where the plan expected 31 to 33 dB at every corner. ss_cold reads lower because the differential gain at 100 kHz is also lower there. The layout fault: LVS reports x1 and x2 unmatched, one switch moved from X1 to X2.
+   * - L5
+     - An 80 dB budget for each input op amp's CMRR left no margin once the terms add in phase in the worst sample.
+     - Serious
+     - Traced by gate-offset sensitivity to the cascodes' Vt mismatch (47 ppm of the common mode a millivolt), fixed by widening them. The cmrr bench prints A1's and A2's signed shares.
+     - Row cmrr_50hz at every corner with its printed shares.
+     - Met. 75.3 dB at worst (ff_hot). The shares of A1 and A2 spread by about 120 to 135 ppm at ff_hot and by 13 ppm at tt, so 85 dB is not reached at ff_hot (stretch row, on the pending list).
+   * - L6
+     - X2 alone carries Cc's bottom plate (about 90 fF), so X1 and X2 cannot match in capacitance.
+     - Minor
+     - None needed, because the imbalance does not matter at 50 Hz or 100 kHz. X1 and X2 otherwise run as a matched pair of tracks.
+     - Rows cmrr_50hz and psrr_100k on the extracted op amp.
+     - Met (75.3 dB and 49.4 dB at worst).
+   * - L7
+     - A listed cell without a layout fails in the analog configuration, so the op amp's own row could not be fed by the bias as a listed cell.
+     - Minor
+     - The follower bench includes the bias schematic itself beside the drawn op amp.
+     - Rows follower_phase_margin and follower_gain_margin of the analog configuration.
+     - Met (74.2 deg and 20.3 dB at worst).
+   * - N1
+     - The resistor mismatch coefficient was questioned (3.55e-2 from an older model set), which would cut the bridge's CMRR estimate.
+     - Checked, not taken
+     - The combined models give 2.06e-2 / sqrt(w l mult) for res_high_po, so the estimate stands. R3 and R4 use the wide 5p73 variant for more area.
+     - Row cmrr_50hz at every corner; the bench prints the bridge's share (the rest after A1 and A2).
+     - Met. The rest share is -29 to 92 ppm over the samples and corners.
+   * - N2
+     - REF's source resistance adds to R4b, and a 100 Ohm source would cap CMRR near 84 dB.
+     - Checked, not taken
+     - The benches feed REF through 10 Ohm, as from a buffered reference.
+     - Row cmrr_50hz at every corner.
+     - Met (75.3 dB at worst, set at ff_hot by the input op amps).
+   * - N3
+     - The model's supply path was to have one zero and two poles, which the review expected to fit the healthy and the faulted VDD gain.
+     - Checked, changed
+     - The macro's VDD gain has a second zero near 70 kHz, below its poles near 0.5 MHz. The model's H(s) has two zeros, and the fit band ends at 1 MHz.
+     - Row model_psrr at every corner, and the model bench under the Cc fault.
+     - Met. 0.29 to 0.43 dB over the corners, and 0.58 to 1.69 dB with the Cc fault. The one-zero form fitted from 1 Hz to 20 MHz had read 1.87 dB at tt (first model bench run, before the trim pins were tied to the rails).

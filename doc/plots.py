@@ -8,18 +8,19 @@ matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
 RUN = "build/signoff/fantrace.sim.curves/spec/curves/tt"
+MODEL_RUN = "build/signoff/fantrace.sim.model/spec/model/tt"
 OUTPUT = "doc"
-NOTE = "schematic, tt, 1.8 V, 27 C (curves bench)"
+NOTE = "extracted op amp and fitted model, tt"
 
 
-def read(name):
-    path = os.path.join(RUN, name)
+def read(run, name, columns=2):
+    path = os.path.join(run, name)
     if not os.path.isfile(path):
-        sys.exit(f"plots: {path} is missing; run the curves bench first")
+        sys.exit(f"plots: {path} is missing; run the curves and model benches first")
     data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
-        sys.exit(f"plots: {path} is not two columns of numbers")
-    return data[:, 0], data[:, 1]
+    if data.ndim != 2 or data.shape[1] != columns or not np.all(np.isfinite(data)):
+        sys.exit(f"plots: {path} is not {columns} columns of numbers")
+    return data.T
 
 
 def save(figure, axes, title, name):
@@ -32,21 +33,29 @@ def save(figure, axes, title, name):
 
 
 def frequency_response():
-    frequency, gain = read("curves_gain.dat")
-    supply_frequency, supply = read("curves_supply.dat")
+    frequency, gain = read(RUN, "curves_gain.dat")
+    supply_frequency, supply = read(RUN, "curves_supply.dat")
     figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
     axes.semilogx(frequency, gain, label="differential gain")
     axes.semilogx(supply_frequency, supply, label="VDD to output")
     axes.semilogx(frequency, gain - np.interp(frequency, supply_frequency, supply),
                   "--", label="PSRR, input-referred")
+    model_frequency, dm_real, dm_imag = read(MODEL_RUN, "model_responses_dm.txt", 3)
+    _, vdd_real, vdd_imag = read(MODEL_RUN, "model_responses_vdd.txt", 3)
+    psrr = 20 * np.log10(np.hypot(dm_real, dm_imag) / np.hypot(vdd_real, vdd_imag))
+    axes.semilogx(model_frequency, psrr, ":", color="black", label="PSRR, fitted model")
+    axes.set_xlim(frequency[0], frequency[-1])
     axes.set_ylabel("dB")
     save(figure, axes, "Gain and supply rejection", "gain_psrr.png")
 
 
 def noise_density():
-    frequency, density = read("curves_noise.dat")
+    frequency, density = read(RUN, "curves_noise.dat")
     figure, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
-    axes.loglog(frequency, density)
+    axes.loglog(frequency, density, label="transistors")
+    model_frequency, model_density = read(MODEL_RUN, "model_responses_noise.txt")
+    axes.loglog(model_frequency, model_density * 1e9, ":", color="black", label="fitted model")
+    axes.set_xlim(frequency[0], frequency[-1])
     axes.axvspan(0.5, 150, alpha=0.1, label="0.5 to 150 Hz")
     axes.set_ylabel("input noise (nV/rtHz)")
     save(figure, axes, "Input-referred noise, code 64", "noise.png")

@@ -1,6 +1,6 @@
 # fantrace
 
-fantrace is a DC-coupled three-op-amp instrumentation amplifier with a gain of 10 V/V, the biopotential input of a wearable ECG/EMG patch chip. It is a SKY130 hard macro on one 1.62 to 1.98 V rail, shared with a radio's digital core, from -20 to 85 C. Every block is transistors from the kit's primitives, written as SPICE for ngspice. The first input op amp carries a 7-bit current trim DAC between its folding nodes, and its code is found at production test by a binary search on the transistors.
+fantrace is a DC-coupled three-op-amp instrumentation amplifier with a gain of 10 V/V, the biopotential input of a wearable ECG/EMG patch chip. It is a SKY130 hard macro on one 1.62 to 1.98 V rail, shared with a radio's digital core, from -20 to 85 C. Every block is transistors from the kit's primitives, written as SPICE for ngspice. The op amp cell with its trim DAC is drawn in Magic, and every bench simulates its extracted netlist. The first input op amp carries a 7-bit current trim DAC between its folding nodes, and its code is found at production test by a binary search on the transistors.
 
 ```
  electrodes (bench)        fantrace
@@ -14,6 +14,10 @@ fantrace is a DC-coupled three-op-amp instrumentation amplifier with a gain of 1
 
 V(OUT) = V(REF) + 10 (V(INP) - V(INN)). A1 and A2 form a gain-of-5 first stage (R1 = 2 Rg) and A3 a gain-of-2 difference stage (R4 = 2 R3). The three op amps are one cell: a folded-cascode first stage with an lvt p-channel pair, a common-source output, and cascode compensation with the Miller capacitor returned to the source of the n-channel cascode. A beta-multiplier bias with start-up feeds all three.
 
+fantrace holds no logic. The trim code is static pins and the search runs at test, so there is no RTL, no logic bench and no digital flow.
+
+A Verilog-A model (model/fantrace.va, for OpenVAF) covers the gain with its poles, the offset against trim code, the supply path with its zeros and poles, and the input noise. Its parameters are fitted to the transistor macro at each sign-off corner by the model bench, which runs both and compares their PSRR at 100 kHz. The datasheet (doc/datasheet.md) says how to use it in an ngspice run.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -26,49 +30,71 @@ V(OUT) = V(REF) + 10 (V(INP) - V(INN)). A1 and A2 form a gain-of-5 first stage (
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-25 (`.ci/run`, which calls `make check` and so `signoff run signoff/fantrace.toml`) on the schematic: transistors with junction areas and estimated wire loads. Nothing is drawn or extracted yet, so the rows that the specification judges on the extracted op amp (PSRR and the margins) are met on the schematic only. The model is not built.
+Every figure below is from one CI run of 2026-12-25 (`.ci/run` in a fresh clone of commit 85aba4c with an empty HOME, 10 min on 8 cores), which calls `make check` and so `signoff run` on signoff/fantrace.toml and signoff/fantrace_opamp.toml. Both ended SIGNOFF PASS. In every bench the three op amps are the extracted netlist of the drawn op amp with its trim DAC (Magic, capacitance only), and the bias and the gain network are schematic (transistors and resistors with junction areas and estimated wire loads). signoff prints such mixed runs as "on the schematic". The model rows compare the fitted Verilog-A model with that same netlist. Two later CI runs of 2026-12-25, on commits fb09500 (the documents of this table) and bf7c5a8 (one reader for ngspice's tables), took 9 to 10 min each, ended SIGNOFF PASS on both configurations and read every figure in these tables again to the printed digit.
 
 | Row | Limit | Worst figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| gain_typical | 9.9 to 10.1 V/V | 9.9897 | tt, eoffset +50 mV | schematic | CI, 2026-12-25 |
-| gain | 9.9 to 10.1 V/V | 9.9640 | ff_hot, eoffset +50 mV | schematic | CI, 2026-12-25 |
-| offset_trimmed | 150 uV | 21.1 uV | ff_hot | schematic | CI, 2026-12-25 |
-| offset_trimmed_mismatch | 150 uV | 89.7 uV | tt, sample 4 | schematic | CI, 2026-12-25 |
-| offset_untrimmed (printed) | none | 1598 uV | tt, sample 1 | schematic | CI, 2026-12-25 |
-| offset_held | 600 uV | 38.3 uV | ff_hot, 85 C, 1.98 V | schematic | CI, 2026-12-25 |
-| offset_held_mismatch | 600 uV | 156 uV | tt, -20 C, 1.62 V, sample 4 | schematic | CI, 2026-12-25 |
-| drift (stretch) | 2 uV/C | 0.97 uV/C | tt, sample 4 | schematic | CI, 2026-12-25 |
-| psrr_100k | 40 dB min | 51.1 dB | ss_cold | schematic | CI, 2026-12-25 |
-| cmrr_50hz | 70 dB min | 79.1 dB | tt, sample 2 | schematic | CI, 2026-12-25 |
-| cmrr_50hz_stretch (stretch) | 85 dB min | 79.1 dB, missed | tt, sample 2 | schematic | CI, 2026-12-25 |
-| noise | 5 uVrms | 3.16 uVrms | ss_cold, code 0 | schematic | CI, 2026-12-25 |
-| supply_current | 260 uA | 126.1 uA | tt | schematic | CI, 2026-12-25 |
-| phase_margin_input_cm | 55 deg min | 74.0 deg | ff_hot | schematic | CI, 2026-12-25 |
-| phase_margin_input_dm | 55 deg min | 92.8 deg | ff_hot | schematic | CI, 2026-12-25 |
-| gain_margin_input_cm | 10 dB min | 16.7 dB | ff_hot | schematic | CI, 2026-12-25 |
-| gain_margin_input_dm | 10 dB min | 26.4 dB | ff_hot | schematic | CI, 2026-12-25 |
-| phase_margin_output | 55 deg min | 81.8 deg | ff_hot | schematic | CI, 2026-12-25 |
-| gain_margin_output | 10 dB min | 18.8 dB | ff_hot | schematic | CI, 2026-12-25 |
-| bias_startup | 50 us | 15.0 us | ss_cold | schematic | CI, 2026-12-25 |
-| model_psrr | 3 dB | not built | | model | none |
-| tail_headroom (own) | 50 mV min | 230.6 mV | ss_cold, eoffset +50 mV | schematic | CI, 2026-12-25 |
-| tail_headroom_cold_low (own) | 50 mV min | 302.6 mV | tt, -20 C, 1.62 V | schematic | CI, 2026-12-25 |
-| trim_span_low (own) | 6 mV min | 11.03 mV | tt | schematic | CI, 2026-12-25 |
-| trim_span_high (own) | 5.9 mV min | 10.87 mV | tt | schematic | CI, 2026-12-25 |
-| trim_lsb_spread (own) | 5% | 2.3% | ss_cold | schematic | CI, 2026-12-25 |
+| gain_typical | 9.9 to 10.1 V/V | 9.9898 | tt, eoffset +50 mV | extracted op amp | CI, 2026-12-25 |
+| gain | 9.9 to 10.1 V/V | 9.9654 | ff_hot, eoffset +50 mV | extracted op amp | CI, 2026-12-25 |
+| offset_trimmed | 150 uV | 20.7 uV | ff_hot | extracted op amp | CI, 2026-12-25 |
+| offset_trimmed_mismatch | 150 uV | 79.5 uV | tt, sample 1 | extracted op amp | CI, 2026-12-25 |
+| offset_untrimmed (printed) | none | 1125 uV | tt, sample 1 | extracted op amp | CI, 2026-12-25 |
+| offset_held | 600 uV | 37.5 uV | ff_hot, 85 C, 1.98 V | extracted op amp | CI, 2026-12-25 |
+| offset_held_mismatch | 600 uV | 125 uV | tt, 85 C, 1.98 V, sample 1 | extracted op amp | CI, 2026-12-25 |
+| drift (stretch) | 2 uV/C | 1.16 uV/C | tt, sample 8 | extracted op amp | CI, 2026-12-25 |
+| psrr_100k | 40 dB min | 49.4 dB | ss_cold | extracted op amp | CI, 2026-12-25 |
+| cmrr_50hz | 70 dB min | 75.3 dB | ff_hot, sample 7 | extracted op amp | CI, 2026-12-25 |
+| cmrr_50hz_stretch (stretch) | 85 dB min | 75.3 dB, missed | ff_hot, sample 7 | extracted op amp | CI, 2026-12-25 |
+| noise | 5 uVrms | 3.12 uVrms | ss_cold | extracted op amp | CI, 2026-12-25 |
+| supply_current | 260 uA | 126.1 uA | tt | extracted op amp | CI, 2026-12-25 |
+| phase_margin_input_cm | 55 deg min | 79.1 deg | ff_hot | extracted op amp | CI, 2026-12-25 |
+| phase_margin_input_dm | 55 deg min | 91.0 deg | ff_hot | extracted op amp | CI, 2026-12-25 |
+| gain_margin_input_cm | 10 dB min | 15.0 dB | ff_hot | extracted op amp | CI, 2026-12-25 |
+| gain_margin_input_dm | 10 dB min | 26.7 dB | ff_hot | extracted op amp | CI, 2026-12-25 |
+| phase_margin_output | 55 deg min | 79.7 deg | ff_hot | extracted op amp | CI, 2026-12-25 |
+| gain_margin_output | 10 dB min | 19.0 dB | ff_hot | extracted op amp | CI, 2026-12-25 |
+| bias_startup | 50 us | 17.0 us | ss_cold | extracted op amp | CI, 2026-12-25 |
+| model_psrr | 3 dB | 0.43 dB | ss_cold (0.29 dB at tt, 0.33 dB at ff_hot) | model against extracted op amp | CI, 2026-12-25 |
+| model_own_psrr (own) | 40 dB min | 48.9 dB | ss_cold | model | CI, 2026-12-25 |
+| tail_headroom (own) | 50 mV min | 230.2 mV | ss_cold, eoffset +50 mV | extracted op amp | CI, 2026-12-25 |
+| tail_headroom_cold_low (own) | 50 mV min | 302.5 mV | tt, -20 C, 1.62 V | extracted op amp | CI, 2026-12-25 |
+| trim_span_low (own) | 6 mV min | 11.04 mV | tt | extracted op amp | CI, 2026-12-25 |
+| trim_span_high (own) | 5.9 mV min | 10.87 mV | tt | extracted op amp | CI, 2026-12-25 |
+| trim_lsb_spread (own) | 5% | 2.4% | ss_cold | extracted op amp | CI, 2026-12-25 |
+| follower_phase_margin (own, op amp alone) | 55 deg min | 74.2 deg | ff_hot | extracted op amp | CI, 2026-12-25 |
+| follower_gain_margin (own, op amp alone) | 10 dB min | 20.3 dB | ss_cold | extracted op amp | CI, 2026-12-25 |
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Mismatch rows run eight fixed seeds at tt. The planted fault (the bias start-up device removed) makes bias_startup fail, as it must.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Mismatch rows run eight fixed seeds at tt, and the CMRR rows run them at every corner. The model bench fits the model at each corner to the macro at that corner. Beside its PSRR, the model read 9.9919, 9.9920 and 9.9760 V/V of gain against the macro's 9.9918, 9.9920 and 9.9758 (tt, ss_cold, ff_hot), 2.572, 2.753 and 2.420 uVrms of noise from 0.5 to 150 Hz against 2.571, 2.752 and 2.419, and its offset at the fitted codes lay within 38 uV of the macro's.
 
-Open items stand in signoff/pending, which CI prints: the Verilog-A model and its row, the second circuit fault, the drawn op amp and its fault, the missed stretch CMRR, the CMRR of the input op amps under mismatch at ff_hot (68.4 dB worst of 8, outside any row, run by hand through the sign-off tool), and a full record of the runs at the crossings of the specification's ranges.
+The four planted faults are caught in the same run:
+
+| Fault | Caught by | Figures with the fault (tt, ss_cold, ff_hot) |
+|---|---|---|
+| Bias start-up device deleted | bias_startup | 120 us (no start), 120 us, 55.7 us |
+| Cc returned to the driver gate Y2, schematic and layout script together | psrr_100k | 30.3, 26.9, 33.5 dB |
+| the same | model_own_psrr | 29.3, 25.2, 32.9 dB |
+| DAC's fixed unit switched onto X2 in the layout | LVS of fantrace_opamp | x1 and x2 unmatched |
+
+### Layout
+
+The op amp with its trim DAC is drawn by layout/fantrace_opamp.tcl from the kit's device generators. The cell is 313.5 x 203.2 um, 63,709 um2 (signoff's area figure). In the same CI run, signoff/fantrace_opamp.toml passed whole (SIGNOFF PASS): no DRC error in KLayout's deck or Magic's full rules, an LVS match of 197 devices and 16 ports, the extraction, and the op amp's own loop rows above.
+
+![fantrace_opamp](doc/layout.png)
+
+### Open items
+
+Open items stand in signoff/pending, which CI prints. One is left: the stretch CMRR row (75.3 dB at ff_hot against 85 dB), which gates nothing. The crossings of the specification's ranges are recorded in doc/crossings.md, generated by `make crossings` on the extracted op amp, with every row met.
 
 ## Use
 
-The project needs ngspice (45), the SKY130 kit (sky130A) under PDK_ROOT, Python 3 with numpy, scipy and pytest (the Makefile installs them into .venv), and `signoff`, the sign-off tool. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice (45), the SKY130 kit (sky130A) under PDK_ROOT, Magic (8.3) with the kit's magicrc, OpenVAF for the model, Python 3 with numpy, scipy and pytest (the Makefile installs them into .venv), and `signoff`, the sign-off tool. The layout picture needs KLayout's Python module ($PYTHON_EXE). The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make trim     # production trim at tt, 27 C and 1.8 V, on transistors
 make check    # unit tests, then signoff run on each configuration in signoff/
 ```
+
+`make check` also compiles the model into build/ (`make model`). Outside CI, `make layout` also writes doc/layout.png, `make crossings` writes doc/crossings.md (about 20 minutes on 6 cores), `make plots` the datasheet's curves, and `make records` the long records on the model (doc/records/, with the card fitted at tt copied to model/fantrace_tt.spice), in about two minutes.
 
 `make trim` shorts the inputs at the body, searches A1's code over the seven bits and then compares the codes on either side, printing each step, and ends with the code and the residual input offset.
 
@@ -77,8 +103,10 @@ make check    # unit tests, then signoff run on each configuration in signoff/
 | Path | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block: fantrace (top), fantrace_opamp, fantrace_trimdac (typed out by make_trimdac.py), fantrace_bias, fantrace_gain |
-| benches/ | ngspice decks for the sign-off benches |
-| fantrace/ | trim search and command, sine fit, noise shares by block |
-| signoff/ | the configuration, the locked limits (an exact copy) and the pending list |
+| layout/ | fantrace_opamp.tcl, the op amp with its trim DAC in Magic Tcl |
+| benches/ | ngspice decks for the sign-off benches, and electrode.spice, the electrode model that they share |
+| model/ | fantrace.va, the Verilog-A model, and fantrace_tt.spice, its card fitted at tt (generated by `make records`) |
+| fantrace/ | trim search and command, sine fit, noise shares by block, the model bench and its fits, the long records on the model, the crossings runner |
+| signoff/ | fantrace.toml (kind models, every locked row), fantrace_opamp.toml (kind analog, the drawn op amp), crossings/ (corners outside CI), the locked limits (an exact copy) and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | datasheet with its plots (made by plots.py), design review and design notes |
+| doc/ | datasheet with its plots (made by plots.py and layout_picture.py), design review, design notes, the crossing record and the long records on the model (both generated) |

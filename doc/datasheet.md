@@ -1,6 +1,20 @@
 # fantrace datasheet
 
-fantrace amplifies the difference between two biopotential electrodes by 10 V/V around an output reference. It is DC-coupled, takes a ±50 mV electrode offset, and has its input offset trimmed once at production test by a 7-bit code on static pins. All figures are from the CI sign-off run named in the README, on the schematic (transistors with estimated wire loads), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C), with eight fixed mismatch samples at tt where a row asks for them. Nothing here is from an extracted layout or from the model yet.
+fantrace amplifies the difference between two biopotential electrodes by 10 V/V around an output reference. It is DC-coupled, takes a ±50 mV electrode offset, and has its input offset trimmed once at production test by a 7-bit code on static pins. It is a SKY130 hard macro for one 1.62 to 1.98 V rail, built from three copies of one op amp cell, a res_high_po gain network and a beta-multiplier bias.
+
+Unless a line says otherwise, every figure comes from the CI sign-off run named in the README. In that run the three op amps are the extracted netlist of the drawn op amp with its trim DAC, and the bias and the gain network are schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), with eight fixed mismatch samples where a row asks for them. Figures from the Verilog-A model say so.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V, 126 uA at tt |
+| VSS | supply | ground |
+| INP | input | non-inverting electrode input, common mode 0.5 V set by the bias electrode |
+| INN | input | inverting electrode input |
+| REF | input | output reference, 0.9 V, from a buffered source (it feeds R4 of the difference stage, so its source resistance adds to R4) |
+| OUT | output | V(REF) + 10 (V(INP) - V(INN)), up to 20 pF |
+| TRIM6 to TRIM0 | input, static | offset trim code of A1, offset binary, 64 at mid-scale; a pin reads 1 when tied to VDD. Ripple on a pin tied to VDD sets the supply rejection below a few hundred hertz (110 dB at tt). |
 
 ## Operating conditions
 
@@ -9,47 +23,120 @@ fantrace amplifies the difference between two biopotential electrodes by 10 V/V 
 | Supply | 1.62 to 1.98 V |
 | Temperature | -20 to 85 C |
 | Input common mode | 0.5 V, from the bias electrode |
-| Output reference | 0.9 V, from a buffered source (10 Ohm in the benches) |
+| Electrode offset | ±50 mV, differential |
+| Output reference | 0.9 V, 10 Ohm source in the testbenches |
 | Output load | 20 pF |
-| Electrode offset | ±50 mV |
+| Electrode (testbench model) | 1 kOhm in series with 620 kOhm parallel 4.7 nF |
 
 ## Performance
 
-| Parameter | Condition | Figure | Limit |
-|---|---|---|---|
-| Gain at 40 Hz | every corner, ±50 mV electrode offset | 9.964 to 9.992 V/V | 9.9 to 10.1 |
-| Input offset before trim | tt, 8 samples, code 64 | 0.19 to 1.60 mV | printed |
-| Input offset after trim | tt, 8 samples, 27 C, 1.8 V | 90 uV at most | 150 uV |
-| Input offset after trim | each process corner, 27 C, 1.8 V | 21 uV at most | 150 uV |
-| Offset with the code kept | -20 and 85 C, 1.62 and 1.98 V, 8 samples | 156 uV at most | 600 uV |
-| Offset drift after trim | tt, 8 samples, -20 to 85 C | 0.97 uV/C at most | 2 uV/C (stretch) |
-| PSRR at 100 kHz, input-referred | every corner | 51.1 dB at least | 40 dB |
-| CMRR at 50 Hz | tt, worst of 8 samples | 79.1 dB | 70 dB (85 dB stretch) |
-| Input noise, 0.5 to 150 Hz | every corner, codes 0, 64, 127 | 3.16 uVrms at most | 5 uVrms |
-| Supply current | tt | 126 uA | 260 uA |
-| Phase margin, input op amps | every corner, common and differential mode | 74.0 deg at least | 55 deg |
-| Phase margin, output op amp | every corner, 20 pF | 81.8 deg at least | 55 deg |
-| Gain margin | every corner, all loops | 16.7 dB at least | 10 dB |
-| Bias start-up | 10 us supply ramp | 15.0 us at most | 50 us |
+Rows marked (own) are project rows beside the specification's. The netlist column says what was simulated. "Extracted" means the three op amps extracted from the layout with the bias and gain network as schematic. "Model" means the fitted Verilog-A model.
+
+| Parameter | Condition | Figure | Limit | Netlist |
+|---|---|---|---|---|
+| Gain at 40 Hz | tt, ±50 mV electrode offset | 9.9898 V/V at worst | 9.9 to 10.1 | extracted |
+| Gain at 40 Hz | every corner, ±50 mV electrode offset | 9.9654 V/V at worst (ff_hot) | 9.9 to 10.1 | extracted |
+| Input offset before trim | tt, 8 samples, code 64 | 1125 uV at worst | printed | extracted |
+| Input offset after trim | tt, 8 samples, 27 C, 1.8 V | 79.5 uV at worst | 150 uV | extracted |
+| Input offset after trim | each corner, no mismatch | 20.7 uV at worst (ff_hot) | 150 uV | extracted |
+| Offset with the code kept | -20 and 85 C, 1.62 and 1.98 V, 8 samples | 125 uV at worst | 600 uV | extracted |
+| Offset drift after trim | tt, 8 samples, -20 to 85 C, box method | 1.16 uV/C at worst | 2 uV/C (stretch) | extracted |
+| PSRR at 100 kHz, input-referred | every corner | 49.4 dB at worst (ss_cold) | 40 dB | extracted |
+| CMRR at 50 Hz | 8 samples at every corner | 75.3 dB at worst (ff_hot) | 70 dB (85 dB stretch, missed) | extracted |
+| Input noise, 0.5 to 150 Hz | every corner, codes 0, 64, 127 | 3.12 uVrms at worst (ss_cold) | 5 uVrms | extracted |
+| Supply current | tt | 126.1 uA | 260 uA | extracted |
+| Phase margin, input op amps | every corner, common and differential mode | 79.1 deg at worst (ff_hot) | 55 deg | extracted |
+| Phase margin, output op amp | every corner, 20 pF | 79.7 deg at worst (ff_hot) | 55 deg | extracted |
+| Gain margin | every corner, every loop | 15.0 dB at worst (ff_hot) | 10 dB | extracted |
+| Bias start-up | 10 us supply ramp | 17.0 us at worst (ss_cold) | 50 us | extracted |
+| Model against transistors, PSRR at 100 kHz | every corner | 0.43 dB at worst (ss_cold) | 3 dB | model against extracted |
+| Model's own PSRR at 100 kHz (own) | every corner | 48.9 dB at worst (ss_cold) | 40 dB | model |
+| Tail margin (own) | every corner, ±50 mV electrode offset | 230.2 mV at worst (ss_cold) | 50 mV | extracted |
+| Tail margin (own) | tt at -20 C and 1.62 V | 302.5 mV | 50 mV | extracted |
+| Trim span below and above mid-code (own) | every corner | 11.04 and 10.87 mV at worst (tt) | 6 and 5.9 mV | extracted |
+| Trim step spread (own) | -20 and 85 C against 27 C, every corner | 2.4% at worst (ss_cold) | 5% | extracted |
+| Op amp alone, phase and gain margin (own) | A1's common-mode loop, every corner | 74.2 deg and 20.3 dB at worst | 55 deg, 10 dB | extracted |
+
+### Common-mode rejection
+
+The cmrr bench prints, beside the total, each input op amp's input error under common mode, signed as it enters INP - INN, and the rest (the R3/R4 bridge, REF's source and A3). All are in ppm of the common mode, over the 8 samples of the CI run:
+
+| Corner | A1 | A2 | Rest | Total |
+|---|---|---|---|---|
+| tt | -49.9 to -37.5 | 39.7 to 53.3 | -28.9 to 84.2 | -21.1 to 93.2 |
+| ss_cold | -48.7 to -35.3 | 41.7 to 52.2 | -29.3 to 83.5 | -21.8 to 91.3 |
+| ff_hot | -232.9 to -111.7 | 76.8 to 211.2 | -20.8 to 92.4 | -84.1 to 171.9 |
+
+The common part of A1's and A2's shares is each follower's finite loop gain, and it cancels between them. At tt and ss_cold the bridge sets the worst sample. At ff_hot the loop gain of the input op amps falls by about 9 dB and the spread between A1 and A2 sets it.
+
+## Offset trim
+
+The trim DAC of A1 steers 128 unit currents between the two folding nodes. Code k sends k units to one side and 128 - k to the other, so code 64 is balanced, and raising the code raises V(OUT) - V(REF). The unit current follows the input pair's transconductance over temperature, so the step holds within 2.4% from -20 to 85 C and a code found at 27 C holds.
+
+Both offsets are referred to the input as (V(OUT) - V(REF)) / 10 with the inputs shorted. Over eight mismatch samples at tt the offset before trim (code 64) is 1125 uV at worst, and after trim 79.5 uV at worst. With the code kept, the worst over the samples at -20 and 85 C and at 1.62 and 1.98 V is 125 uV.
+
+The trim procedure at production test is:
+
+1. Power the part at 1.8 V and 27 C, with INP and INN shorted to the common-mode level (0.5 V) and REF at 0.9 V.
+2. Set code 64 and read the input offset as (V(OUT) - V(REF)) / 10. This is the offset before trim.
+3. Starting from code 0, set each bit from TRIM6 down to TRIM0 in turn. Keep the bit if the offset is then zero or below, clear it otherwise.
+4. Read the offset at the code found and at the codes on either side of it, and keep whichever of the three gives the smallest magnitude.
+5. Hold that code on TRIM6 to TRIM0 from then on. The offset read at it is the offset after trim.
+
+`make trim` runs this procedure on the transistor netlist at tt and prints each step, the code and the residual offset.
+
+The offset against every code at -20, 27 and 85 C comes from the model (doc/records/trim.md, generated by `make records`). On the card fitted at tt the step is 172.9 uV at 27 C, the code-64 step is the largest DNL at -0.24 LSB, the DAC is monotonic at all three temperatures, and the mean step moves by +1.6% at -20 C and +0.35% at 85 C. The model's bit weights come from one code each, so its DNL is the transistors' at tt without mismatch, and a part's own mismatch adds to it.
+
+![Offset against trim code, Verilog-A model](records/trim_codes.png)
 
 ## Curves
 
-The curves below come from the curves bench at tt on the schematic, plotted by doc/plots.py (`make plots`). The PSRR curve is the differential gain over the VDD-to-output gain at each frequency, the definition that the PSRR row uses at 100 kHz.
+The curves come from the curves bench and the model bench at tt (`make plots`, which runs both on the same netlists as the CI run), plotted by doc/plots.py. The PSRR curve is the differential gain over the VDD-to-output gain at each frequency, the definition that the PSRR rows use at 100 kHz. The dotted lines are the fitted model.
 
 ![Gain and supply rejection](gain_psrr.png)
 
 ![Input-referred noise density](noise.png)
 
-## Offset trim
+## Behavioural model
 
-The trim DAC of A1 steers 128 unit currents between the two folding nodes. Code k sends k units to one side and 128 - k to the other, so code 64 is balanced, and raising the code raises V(OUT) - V(REF). The step is about 172 uV input-referred at tt, and the span is about -11.0 to +10.9 mV, which covers the worst untrimmed offset many times over. The unit current follows the input pair's transconductance over temperature, so the step moves by 2.3% at most between -20 and 85 C and a code found at 27 C holds.
+model/fantrace.va is a Verilog-A model of the macro for OpenVAF, with the same pins in the same order as the subcircuit `fantrace`. It covers:
 
-The trim procedure at production test is:
+- the differential gain with two real poles, A(s) = gain / ((1 + s/p1)(1 + s/p2));
+- the input offset against trim code, the mid-code offset plus the weights of the set bits less the MSB's, with square terms in temperature for the mid-code offset and for the step;
+- the VDD-to-output gain with two zeros and two poles, H(s) = h0 (1 + s/z1)(1 + s/z2) / ((1 + s/p3)(1 + s/p4)), so the PSRR is |A| / |H|;
+- input noise of density en^2 + kf / f^a (white_noise and flicker_noise, which ngspice's .noise reads);
+- a constant supply current.
 
-1. Power the part at 1.8 V and 27 C, with INP and INN shorted to the common-mode level.
-2. Set code 64 and read the input offset as (V(OUT) - V(REF)) / 10.
-3. Search the code from the MSB down: set each bit in turn and keep it if the offset is still zero or below.
-4. Read the codes on either side of the result and keep whichever gives the smallest offset.
-5. Hold that code on TRIM6 to TRIM0 from then on.
+The model bench (`python3 -m fantrace.model`) fits the parameters to the transistor macro at each sign-off corner and then runs the model beside it. The card fitted at tt is model/fantrace_tt.spice, copied there by `make records`. In the CI run the model's PSRR at 100 kHz was within 0.29 dB (tt), 0.43 dB (ss_cold) and 0.33 dB (ff_hot) of the transistors', its gain within 0.002%, its noise from 0.5 to 150 Hz within 0.001 uVrms, and its offset at the fitted codes within 38 uV. The largest offset error is at code 127, where the DAC's bits do not add exactly.
 
-`make trim` runs the same procedure on the transistor netlist at tt and prints each step, the code and the residual offset.
+To use the model in a top-level ngspice run:
+
+```
+openvaf model/fantrace.va -o fantrace.osdi      # or make model, into build/
+
+* deck
+.include model/fantrace_tt.spice
+Nfantrace vdd 0 inp inn ref out trim6 trim5 trim4 trim3 trim2 trim1 trim0 fantrace_fit
+
+.control
+pre_osdi fantrace.osdi
+...
+.endc
+```
+
+An OSDI device's name must start with N. The card's parameters hold at the corner they were fitted at. Temperature moves only the offset terms, and the supply only through H(s). The model has no output swing limit, slew rate or input current, and its noise sources are silent in transient, like the kit's devices, so a transient that needs noise adds it as a seeded source (doc/records/ecg.md shows how).
+
+### Long records on the model
+
+Two records are too long for CI and run on the model with `make records`. Their results are committed with the date and the command in their first line.
+
+| Record | Figures (model, card fitted at tt) |
+|---|---|
+| doc/records/trim.md, offset at all 128 codes at -20, 27 and 85 C | code 64 found at 27 C, 16.1 uV after trim, 14.3 and 21.8 uV with the code kept at -20 and 85 C, step spread 1.6% |
+| doc/records/ecg.md, 10 s of a 1 mVpp ECG-like wave on a 50 mV electrode offset with a seeded noise source | gain 9.998 V/V, input noise 2.50 uVrms from 0.5 to 150 Hz, 34.6 dB signal-to-noise ratio |
+
+## Layout
+
+The op amp with its trim DAC is one cell of 313.5 x 203.2 um (63,709 um2), used three times. From the bottom, the rows hold the folding sinks with the replica sink, the cascodes and the output current source, the DAC array, the input pair with the tail, and the mirror with the output driver. Cc is a 3 x 3 array of MIM units at the right. The input pair is common-centroid (ABBA over BAAB) in its own n-well on TAIL, with a dummy at both ends of each row, and the DAC's 128 units sit in a regular array with a ring of dummies, each bit spread about the array's centre.
+
+![fantrace_opamp layout](layout.png)

@@ -12,7 +12,27 @@ We keep here each design failure met while building fantrace, with its cause and
 - **VBT reference in the op amp's own test deck.** One W = 48, nf = 48 device gave 6.9 nA a unit where 48 separate W = 1, L = 8 devices give 8.3 nA. The reference is now 48 repeated instances, like the DAC units.
 
 - **DNL at the MSB.** With one W = 1, L = 8 device a unit, the mid-code step has a DNL of about 1.15 LSB at 3 sigma, above the 1 LSB aim. The trimmed offset still stays at 90 uV or below on the eight samples, because the step (172 uV) and the neighbour comparison leave room. A unit of four devices (two in series, two in parallel) brought the DNL within 0.23 LSB in a scratch run, at four times the gate load on VBT, so it waits for the layout.
-- **CMRR under mismatch at ff_hot.** Run by hand through the sign-off tool, two of eight samples at ff_hot fall below 70 dB (68.4 dB worst). The bridge is not the cause: in the worst sample the first stage converts common mode to differential, A1 at about 71 dB of its own and A2 at 81 dB. That points to the tail and tracking-bias output resistance against sink and pair mismatch. The CMRR row samples tt only, where the worst is 79.1 dB and the bridge sets it. The case is on the pending list until the op amp is improved.
+- **CMRR under mismatch at ff_hot, traced to the cascodes.** The cmrr bench now prints each input op amp's input error under common mode (A1's and A2's shares, signed, in ppm of the common mode) beside the total. At ff_hot the shares were -5 to -250 ppm (A1) and 78 to 282 ppm (A2) over the eight samples, against 30 to 56 ppm at tt. Three tries at the plan's suspects moved little (cmrr bench, ff_hot, 8 samples, schematic):
+
+  | Try | Change | Worst of 8 |
+  |---|---|---|
+  | 1 | tail M7 at L = 8 (W = 128, nf = 16) and M12 to match | 71.5 dB |
+  | 2 | input pair at L = 3.2 (W = 200, nf = 20) | 76.4 dB |
+  | 3 | mirror M5/M6 at W = 48 | 73.8 dB |
+
+  The baseline with nine Cc units read 74.2 dB (the draw moves with the netlist, so 68.4 dB before). We then put 1 mV in series with one gate at a time at ff_hot (no mismatch) and read A1's share. M3 and M4 moved it by +47 and -48 ppm a millivolt, every other device by 13 ppm or less. At W = 5, L = 1 their Vt sigma is about 2 mV, which is the spread we saw. The cascodes are now W = 40, L = 1 (nf = 4), with the VCN reference device scaled to keep the folding nodes where they were (W = 32, L = 1, nf = 4). The sweep that chose the size:
+
+  | M3/M4 | Worst of 24 (3 corners x 8) | Gain margin, input common mode |
+  |---|---|---|
+  | W = 20, L = 4 | 87.7 dB | 7.8 dB, missed |
+  | W = 10, L = 2 | 81.0 dB | 14.6 dB |
+  | W = 20, L = 2 | 84.3 dB | 13.8 dB |
+  | W = 20, L = 1 | 80.7 dB | 17.8 dB |
+  | W = 40, L = 1 | 84.0 dB | 16.7 dB |
+
+  Longer cascodes put their gate capacitance on X2, the node that Cc returns to, and cost gain margin. The remaining common part of the shares (about -150 ppm for A1 and +150 ppm for A2 at ff_hot, 40 ppm at tt) is the follower's finite loop gain (79 dB at ff_hot against 88 dB at tt), which cancels between A1 and A2.
+- **CMRR on the extracted op amp.** The CI run on the extracted op amp reads 75.3 dB at worst (ff_hot, sample 7) where the schematic read 84.0 dB with the same seeds. The extraction splits each multi-finger device into one device a finger, so every sample draws a different mismatch, and the input op amps' shares at ff_hot spread by 120 to 135 ppm over the eight samples against 44 to 55 ppm on the schematic. The row is met with 5 dB to spare. The stretch row (85 dB) stays on the pending list.
+- **The op amp alone is not a unity follower on its own input.** Driving its inverting input directly, the follower sees the pair's gate capacitance (about 10 pF) as a load, and the pole pair of the compensation peaks near 7 MHz. The gain margin read 3 to 5 dB with 150 kOhm and -3 dB with 20 pF (follower bench, extracted op amp). Every loop in fantrace closes through R1 or R3 || R4, which isolate that capacitance, so the op amp's own row in the analog configuration is A1's common-mode loop (50 kOhm into the inverting input, 150 kOhm to REF), at 74 deg and 20 dB at worst.
 
 ## Bias
 
@@ -31,3 +51,38 @@ We keep here each design failure met while building fantrace, with its cause and
 - **Hand runs differ from sign-off runs.** The sign-off tool runs ngspice with the kit's compatibility setting (ngbehavior=hsa), which reads nf= devices differently. A CMRR deck gave 88.6 dB by hand and 79.1 dB under the tool until the same .spiceinit was used. Only figures from the tool's runs are quoted in the README.
 - **Noise integral reads low on a coarse sweep.** At 20 points a decade the 0.5 to 150 Hz integral read up to 0.9% low, shrinking as 1/N. The noise deck sweeps 200 points a decade (about -0.1%).
 - **Noise shares by block.** ngspice has no wildcard over vector names, so the deck writes every device's noise to a file and a post script (fantrace.noiseshares) sums it by block. The script fails if the sources do not add up to the total within 2%.
+- **One electrode model.** Every deck repeated Rs, Rp and Cp for each electrode, and the trim bench typed its own copy. The network is now the subcircuit `electrode` in benches/electrode.spice, with a parameter noisy (default 1) for the resistors, and every deck and the trim bench include it. The half-cell sources stay in the decks, because the decks drive and alter them by name. The sign-off tool reads a deck's own .include files into the deck that it runs, comments removed. It looks for a relative path beside the including file first and then from the project's root, so a bench file needs no entry in the configuration. Every figure at tt read the same to the last printed digit after the change, the noise deck's electrode share (noise_electrodes_uvrms, switched by alterparam through the subcircuit's parameter) included.
+- **Tail margin from nets.** The headroom bench read vds and vdsat of M7 inside each op amp, names that the extracted op amp does not keep. The bench now places its own copy of M7 (same device and size) with its gate on a copy of VBP and its drain on a copy of the op amp's TAIL, both from voltage-controlled sources that draw nothing from the amplifier, and reads the copy's vds and vdsat. On the schematic the figure is unchanged at tt, ss_cold and ff_hot (both electrode offsets, and at -20 C and 1.62 V). On the extracted op amp it reads 551.3 mV at tt with +50 mV on INP's electrode, where the old deck stopped on the missing device vectors. Note that in a mismatch sample the copy draws its own threshold, so the figure there is off by M7's mismatch. The headroom rows are not sampled.
+- **Noise shares with the DAC in its op amp.** The extracted op amp is flat, and its DAC's devices cannot be told from its own. Each DAC now counts with its op amp on the schematic too, so the shares read the same on both netlists (noise_a1_uvrms = 1.768 at tt on both, where the schematic printed 1.711 for A1 and 0.448 for its DAC before).
+- **Drift by the box method.** The trim bench printed the slope between -20 and 85 C, which reads 0 on a bowed curve with equal ends. It now prints the largest minus the smallest offset at -20, 27 and 85 C with the 27 C code kept, over 105 K. The trimmed offset stands for 27 C. At tt the curve is monotonic and both read 0.072 uV/C.
+
+## Model
+
+- **The supply path has two zeros.** With the trim pins tied to the rails, the VDD-to-output gain of the macro is flat near 3e-5 up to a zero at about 270 Hz, rises with a slope of one, and rises again from about 70 kHz before its poles near 0.5 MHz. The plan's form with one zero and two poles, fitted from 1 Hz to 20 MHz, left an rms error of 42% on H and read the PSRR at 100 kHz 1.87 dB above the transistors (first model bench run, tt, extracted op amp). With a second zero and the fit band ending at 1 MHz, the error on H is 3.8% and the PSRR agrees within 0.29 dB. Above about 2 MHz the macro has further poles that two poles cannot follow, and none of them bears on the 100 kHz figure.
+- **The trim step bows with temperature.** The span from code 0 to code 127 is 1.6% larger at -20 C and 0.35% larger at 85 C than at 27 C (tt). With the plan's linear term alone, the model's offset at codes 0 and 127 was 127 uV off at -20 C. The step now has a square term as well, fitted exactly through the three temperatures, like the mid-code offset. The largest offset error left is 34 uV, at code 127 and 27 C, where the transistors' bits do not add exactly.
+- **Flicker noise falls as f^-0.86.** The macro's input noise density falls by 2.7 times a decade below 10 Hz, not by the square root of ten. A fit of en^2 + kf / f read 2.30 uVrms from 0.5 to 150 Hz where the transistors read 2.57 uVrms. The exponent is now a fitted parameter (flicker_noise takes it as its second argument), and the model reads 2.572 against 2.571 uVrms at tt.
+- **TRIM6 carries the supply ripple.** With the trim pins driven from a quiet source, the macro's low-frequency supply gain is 1.9e-6 (zero near 17 Hz). Tied to VDD, as on the chip and in the psrr bench, TRIM6 brings it to 3e-5, so the supply rejection below a few hundred hertz is 110 dB rather than 134 dB. At 100 kHz the two read the same within 0.01 dB. The model bench ties the pins to the rails for its AC runs, so its transistor PSRR equals the psrr bench's (54.01 dB at tt).
+- **ngspice names its noise plots from a shared counter.** After two AC sweeps and two single-point runs the spectrum of .noise was plot noise4, not noise1. The bench selects it with `setplot previous` right after the analysis.
+- **The model's gain is held at the macro's DC gain.** Fitted freely with relative weights, the gain came out 0.13% above the macro's 9.9919 V/V to buy a better fit near the poles. The gain is now the macro's at 1 Hz and only the poles are fitted.
+
+## Cc fault
+
+With Cc returned to Y2 in both the schematic and the layout script, LVS still matches (the two agree), so only the simulation can find it. The CI run named in the README read, on the extracted faulted op amp:
+
+| Corner | PSRR at 100 kHz, transistors | Model's own PSRR | Model against transistors |
+|---|---|---|---|
+| tt | 30.3 dB | 29.3 dB | 1.0 dB |
+| ss_cold | 26.9 dB | 25.2 dB | 1.7 dB |
+| ff_hot | 33.5 dB | 32.9 dB | 0.6 dB |
+
+The plan expected 31 to 33 dB at every corner. ss_cold reads lower, because the differential gain at 100 kHz is also lower there (8.2 V/V). With the fault the loop of the input op amps peaks, and two real poles fit A only to 24 to 31% rms, which is why the model's error grows to 1.7 dB. In a single run while designing (tt), the input common-mode loop kept only 29.9 deg and 4.3 dB with the fault, so the margin rows fail as well.
+
+## Layout
+
+- **gencell's w is one finger.** The generator draws nf fingers of width w, while LVS reads the schematic's w as the total and ignores nf. A schematic device of w = W, nf = N is drawn as `w W/N nf N`, and a first try that drew `w 2 nf 2` for w = 2, nf = 2 failed LVS on the width.
+- **gencell places by the bounding box.** The device's bounding box, not its origin, lands at the box corner, and the offset differs by device (a pfet's box holds its own n-well). The script measures the offset once for each generated cell and moves the instance.
+- **Procedure names that clash with Magic.** `snap` and `get` are Magic commands and the generator calls `snap internal`, so a script procedure of either name broke every gencell call with "wrong # args". The script's own helpers have other names.
+- **Via1 on the generator's strips.** The source and drain strips are 0.23 um wide. A 0.26 um via1 on the long M5/M6 strips failed Magic's full rules (metal1 overlap of via1). Metal1 is grown by 0.06 um around every strip via.
+- **Guard rings are local interconnect only.** The ring sides carry metal1 only with viagt, viagb and viagr set, and only then can the rings be tied to their nets.
+- **The MIM array joins plates within a column.** `cap_mim_m3_1` with nx 3 and ny 3 joins the plates of each column only, so the three columns are joined in metal4 (top plates to OUT above the array, bottom plates to X2 below).
+- **The DAC's bit buses fill metal3 over the array.** Only metal4 and metal5 are free over the DAC, so X1 and X2 pass it in the right-hand channel. A VSS lane runs between X1 and X2 in the switch strip, which cut their mutual capacitance from 10.0 fF to 0.59 fF in the DAC's own extraction.
