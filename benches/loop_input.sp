@@ -65,12 +65,15 @@ end
 * COMMON MODE, VOLTAGE THEN CURRENT
 alter @vprobe1[acmag] = 1
 alter @vprobe2[acmag] = 1
-ac dec 40 1 1g
+* The sweep stops at 100 MHz: above it the loop gain is below -180 dB, where the Middlebrook
+* combination underflows to zero and db() stops the deck (loop_output at ff devices, high R
+* and C, 85 C and 1.98 V read exactly 0 at 668 MHz).
+ac dec 40 1 100meg
 alter @vprobe1[acmag] = 0
 alter @vprobe2[acmag] = 0
 alter @iprobe1[acmag] = 1
 alter @iprobe2[acmag] = 1
-ac dec 40 1 1g
+ac dec 40 1 100meg
 
 * DIFFERENTIAL MODE, VOLTAGE THEN CURRENT
 alter @iprobe1[acmag] = 0
@@ -78,13 +81,13 @@ alter @iprobe2[acmag] = 0
 alter @vprobe1[acmag] = 1
 alter @vprobe2[acmag] = 1
 alter @vprobe2[acphase] = 180
-ac dec 40 1 1g
+ac dec 40 1 100meg
 alter @vprobe1[acmag] = 0
 alter @vprobe2[acmag] = 0
 alter @iprobe1[acmag] = 1
 alter @iprobe2[acmag] = 1
 alter @iprobe2[acphase] = 180
-ac dec 40 1 1g
+ac dec 40 1 100meg
 
 * LOOP GAINS
 * Middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2). Sums of the two sides give the common mode, differences the differential mode.

@@ -18,13 +18,13 @@ The plan (fantrace architecture) was reviewed before any circuit work by reviewe
      - Serious
      - lvt devices for the pair, mirror and driver, the pair's n-well on its common source, and the tracking bias M12 to M14 kept. A3's input range is in the operating-point table with at least 50 mV of tail margin.
      - Rows tail_headroom (every corner, eoffset of either sign) and tail_headroom_cold_low (tt, -20 C, 1.62 V), and the gain row at ss_cold with the offset on one electrode.
-     - Met. Least tail margin 230.2 mV at ss_cold (eoffset +0.05 V), 302.5 mV at tt, -20 C, 1.62 V. Gain 9.9654 to 9.9923 over the corners.
+     - Met. Least tail margin 231.2 mV at ss_cold (eoffset +0.05 V), 303.6 mV at tt, -20 C, 1.62 V. Gain 9.9661 to 9.9921 over the corners.
    * - R2
      - With 50 kOhm units the follower loop closes through 200 kOhm into 1 to 5 pF of gate, a pole at 0.15 to 0.85 MHz inside a 1 MHz crossover. Phase margin fails at ss_cold.
      - Serious
      - 12.5 kOhm units (R1 = 50 kOhm, R3 || R4 = 33 kOhm), and the feedback pole at least three times above crossover at ss_cold.
      - loop_input (common and differential mode) and loop_output on the whole macro at every corner, with the pair at its final size.
-     - Met on the extracted op amp. Least phase margin 79.1 deg (common mode, ff_hot), least gain margin 15.0 dB (common mode, ff_hot). The pole sat 3.6 times above crossover at ss_cold in an earlier op amp run with a stand-in bias (schematic).
+     - Met on the extracted op amp. Least phase margin 65.0 deg (common mode, ff_hot), least gain margin 12.2 dB (common mode, ff_hot), both lower than the 79.1 deg and 15.0 dB before the CMRR stretch tries (doc/design_notes.md, Op amp). The pole sat 3.6 times above crossover at ss_cold in an earlier op amp run with a stand-in bias (schematic).
    * - R3
      - A DAC fed from the PTAT pair current has a step that grows with T while the offset it cancels is flat, leaving 3.3 uV/C per mV trimmed and failing the held-offset row for about one sample set in three.
      - Serious
@@ -66,19 +66,19 @@ The plan (fantrace architecture) was reviewed before any circuit work by reviewe
      - Minor
      - psrr_100k_db is the differential gain at 100 kHz over the VDD-to-OUT gain at 100 kHz, both measured in one deck. The model bench must use the same definition when it is built.
      - The psrr row at every corner, and the model bench, which measures both gains in one deck with the trim pins on the rails, as the psrr bench does.
-     - Met on the extracted op amp. 49.4 dB at worst (ss_cold). The model bench's transistor figures equal the psrr bench's at every corner (54.01, 49.37 and 58.25 dB at tt, ss_cold and ff_hot), and the model row reads 0.43 dB at worst (limit 3).
+     - Met on the extracted op amp. 51.9 dB at worst (ss_cold). The model bench's transistor figures equal the psrr bench's at every corner (56.26, 51.94 and 60.28 dB at tt, ss_cold and ff_hot), and the model row reads 0.28 dB at worst (limit 3).
    * - D1
      - The cmrr bench printed abs(20 log10(Adm / Acm)), so a common-mode gain above the differential gain read as a large positive rejection and passed.
      - Serious
      - The bench prints the signed figure, 20 log10(Adm / Acm), with A1's and A2's signed shares beside it.
      - Rows cmrr_50hz and cmrr_50hz_stretch at every corner, 8 samples each.
-     - Met. Signed figures, 75.3 dB at worst (ff_hot, sample 7). A1's and A2's shares are printed at every corner (datasheet, Common-mode rejection).
+     - Met. Signed figures, 85.9 dB at worst (ff_hot, sample 2). A1's and A2's shares are printed at every corner (datasheet, Common-mode rejection).
    * - D2
      - The drift figure was the slope between -20 and 85 C alone, so a bowed offset with equal ends (+100 uV at both ends, 0 at 27 C) read 0 uV/C.
      - Minor
      - Box method: (largest minus smallest held offset over -20, 27 and 85 C) / 105 C, in a function of its own.
      - Unit tests on a bowed and a monotonic synthetic curve, each in both orders, and on a missing or non-finite point; the drift row.
-     - Tests pass (bowed curve 0.952 uV/C in both orders, monotonic curves 2.0 uV/C). Drift 1.16 uV/C at worst of 8 samples (stretch limit 2).
+     - Tests pass (bowed curve 0.952 uV/C in both orders, monotonic curves 2.0 uV/C). Drift 1.60 uV/C at worst of 8 samples (stretch limit 2).
    * - D3
      - Eleven decks and the trim bench repeated the electrode network line for line, so a change to the bench model had to be made twelve times.
      - Minor
@@ -88,66 +88,66 @@ The plan (fantrace architecture) was reviewed before any circuit work by reviewe
    * - D4
      - CMRR under mismatch at ff_hot (68.4 dB worst of 8) was outside every row, since the row sampled tt only.
      - Serious
-     - The locked cmrr rows sample 8 seeds at tt, ss_cold and ff_hot. The cause was the Vt mismatch of the cascodes M3/M4 (see L5), now W = 40, L = 1.
+     - The locked cmrr rows sample 8 seeds at tt, ss_cold and ff_hot. The cause was the Vt mismatch of the cascodes M3/M4 (see L5), now W = 80, L = 1, with the folding nodes lowered.
      - Row cmrr_50hz at every corner on the extracted op amp.
-     - Met. 75.3 dB at ff_hot, 80.6 dB at tt and 80.8 dB at ss_cold, worst of 8 each (limit 70).
+     - Met. 85.9 dB at ff_hot, 89.2 dB at tt and 89.9 dB at ss_cold, worst of 8 each (limit 70, stretch 85).
    * - L1
      - One n-well for the pair, the tail and the replica would forward-bias the tail's junction by about 0.85 V and give three wrong bulks.
      - Serious
      - The pair alone in its n-well on TAIL, M7 and M12 in a VDD well, M13 in its own well on S12.
      - LVS of the drawn op amp in the analog configuration; supply_current on the extracted op amp.
-     - Met. LVS matches 197 devices and 16 ports, bulks included. Supply current 126.1 uA at tt.
+     - Met. LVS matches 197 devices and 16 ports, bulks included. Supply current 125.8 uA at tt.
    * - L2
      - The kit's MIM generator stops at 30 um a side and silently draws 30 x 30 um when asked for more, so an 80 um Cc would extract at a seventh of its value.
      - Serious
      - Cc is nine repeated 26.67 um units in the schematic and a 3 x 3 array in the layout.
      - LVS (nine units of 26.67 x 26.67 um match); the margin rows on the extracted op amp.
-     - Met. LVS matches the nine units, and the margin rows are met on the extracted op amp (15.0 dB and 79.1 deg at worst).
+     - Met. LVS matches the nine units, and the margin rows are met on the extracted op amp (12.2 dB and 65.0 deg at worst).
    * - L3
      - The headroom bench read @m...xm7...[vds] and [vdsat] inside the op amp, names that the flat extracted netlist does not keep.
      - Serious
      - The bench holds copies of M7 of its own, biased from the nets vbp, vdd and each op amp's TAIL, and reads their margin. No bench reads a device inside the op amp, and the noise shares fold each DAC into its op amp.
      - Rows tail_headroom and tail_headroom_cold_low on the extracted op amp.
-     - Met on the extracted op amp. 230.2 mV at ss_cold and 302.5 mV at tt, -20 C, 1.62 V. On the schematic the new figures equal the old ones at all three corners.
+     - Met on the extracted op amp. 231.2 mV at ss_cold and 303.6 mV at tt, -20 C, 1.62 V. On the schematic the new figures equal the old ones at all three corners.
    * - L4
      - A fault patched into the schematic alone moves nothing once every bench simulates the extracted op amp.
      - Serious
      - Both faults patch the layout script and rebuild the layout in their build step. The Cc fault patches the schematic and the layout script together (Cc's bottom plates on Y2 in both), so LVS still matches and only the simulation can find it.
      - The Cc fault's two entries in the models configuration, at psrr_100k and at model_own_psrr (the fitted model's own PSRR at 100 kHz, 40 dB); the layout fault of the analog configuration (the DAC's fixed unit switched onto X2), which LVS catches.
-     - All caught. With Cc on Y2 the transistors read 30.3, 26.9 and 33.5 dB at 100 kHz and the model 29.3, 25.2 and 32.9 dB (tt, ss_cold, ff_hot), where the plan expected 31 to 33 dB at every corner. ss_cold reads lower because the differential gain at 100 kHz is also lower there. The layout fault: LVS reports x1 and x2 unmatched, one switch moved from X1 to X2.
+     - All caught. With Cc on Y2 the transistors read 30.2, 26.9 and 33.3 dB at 100 kHz and the model 28.8, 24.2 and 32.5 dB (tt, ss_cold, ff_hot), where the plan expected 31 to 33 dB at every corner. ss_cold reads lower because the differential gain at 100 kHz is also lower there. The layout fault: LVS reports x1 and x2 unmatched, one switch moved from X1 to X2.
    * - L5
      - An 80 dB budget for each input op amp's CMRR left no margin once the terms add in phase in the worst sample.
      - Serious
-     - Traced by gate-offset sensitivity to the cascodes' Vt mismatch (47 ppm of the common mode a millivolt), fixed by widening them. The cmrr bench prints A1's and A2's signed shares.
-     - Row cmrr_50hz at every corner with its printed shares.
-     - Met. 75.3 dB at worst (ff_hot). The shares of A1 and A2 spread by about 120 to 135 ppm at ff_hot and by 13 ppm at tt, so 85 dB is not reached at ff_hot (stretch row, on the pending list).
+     - Traced by gate-offset sensitivity to the cascodes' Vt mismatch (47 ppm of the common mode a millivolt at ff_hot, 4.7 at tt), which the pair's output conductance at its low Vsd at ff_hot turns into a common-mode error. The cascodes are W = 80, L = 1, the folding nodes sit about 85 mV lower (nine VCN string units), and R3/R4 have four times their first area. The cmrr bench prints A1's and A2's signed shares.
+     - Rows cmrr_50hz and cmrr_50hz_stretch at every corner with their printed shares.
+     - Met, stretch included. 85.9 dB at worst (ff_hot). The shares of A1 and A2 spread by 19 and 38 ppm at ff_hot and by about 15 ppm at tt (three tries recorded in doc/design_notes.md, Op amp).
    * - L6
      - X2 alone carries Cc's bottom plate (about 90 fF), so X1 and X2 cannot match in capacitance.
      - Minor
      - None needed, because the imbalance does not matter at 50 Hz or 100 kHz. X1 and X2 otherwise run as a matched pair of tracks.
      - Rows cmrr_50hz and psrr_100k on the extracted op amp.
-     - Met (75.3 dB and 49.4 dB at worst).
+     - Met (85.9 dB and 51.9 dB at worst).
    * - L7
      - A listed cell without a layout fails in the analog configuration, so the op amp's own row could not be fed by the bias as a listed cell.
      - Minor
      - The follower bench includes the bias schematic itself beside the drawn op amp.
      - Rows follower_phase_margin and follower_gain_margin of the analog configuration.
-     - Met (74.2 deg and 20.3 dB at worst).
+     - Met (63.8 deg and 12.5 dB at worst, ff_hot).
    * - N1
      - The resistor mismatch coefficient was questioned (3.55e-2 from an older model set), which would cut the bridge's CMRR estimate.
      - Checked, not taken
      - The combined models give 2.06e-2 / sqrt(w l mult) for res_high_po, so the estimate stands. R3 and R4 use the wide 5p73 variant for more area.
      - Row cmrr_50hz at every corner; the bench prints the bridge's share (the rest after A1 and A2).
-     - Met. The rest share is -29 to 92 ppm over the samples and corners.
+     - Met. The rest share is -23 to 26 ppm over the samples and corners, with the bridge at four times its first area.
    * - N2
      - REF's source resistance adds to R4b, and a 100 Ohm source would cap CMRR near 84 dB.
      - Checked, not taken
      - The benches feed REF through 10 Ohm, as from a buffered reference.
      - Row cmrr_50hz at every corner.
-     - Met (75.3 dB at worst, set at ff_hot by the input op amps).
+     - Met (85.9 dB at worst, set at ff_hot by the input op amps).
    * - N3
      - The model's supply path was to have one zero and two poles, which the review expected to fit the healthy and the faulted VDD gain.
      - Checked, changed
      - The macro's VDD gain has a second zero near 70 kHz, below its poles near 0.5 MHz. The model's H(s) has two zeros, and the fit band ends at 1 MHz.
      - Row model_psrr at every corner, and the model bench under the Cc fault.
-     - Met. 0.29 to 0.43 dB over the corners, and 0.58 to 1.69 dB with the Cc fault. The one-zero form fitted from 1 Hz to 20 MHz had read 1.87 dB at tt (first model bench run, before the trim pins were tied to the rails).
+     - Met. 0.21 to 0.28 dB over the corners, and 0.78 to 2.73 dB with the Cc fault. The one-zero form fitted from 1 Hz to 20 MHz had read 1.87 dB at tt (first model bench run, before the trim pins were tied to the rails).

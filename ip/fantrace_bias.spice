@@ -31,12 +31,15 @@ Xdegen_3 degen_2 VSS VSS sky130_fd_pr__res_high_po_1p41 l=41
 
 * START-UP
 * Xkick_pull holds kick high while VCN is low, so Xstart pulls VBP down until the core
-* runs. Once VCN is up, Xkick_pull is below threshold and Xkick_sense holds kick at VSS.
+* runs. Once VCN is up, Xkick_sense holds kick at VSS against what Xkick_pull still passes
+* (16 nA at tt, 0.19 uA at ff_hot, where VCN sits lowest against VDD). With the folding
+* nodes lowered, a W = 1 sense device let kick rise to 0.56 V at ff_hot, Xstart then fed
+* VBP from VDD and the PSRR at 100 kHz fell from 59 to 40 dB.
 * Xvbt_precharge lifts VBT while kick is high, because I_T alone takes over 20 us to
 * charge the DAC gates.
 Xstart VBP kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, 4 uA peak at tt
-Xkick_pull kick VCN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ below threshold once running, 50 nA at ff_hot
-Xkick_sense kick ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks far more than Xkick_pull leaks
+Xkick_pull kick VCN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long: it stays on once running
+Xkick_sense kick ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks far more than Xkick_pull passes
 Xvbt_precharge VDD kick VBT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a few uA while kick is high
 
 * VBN
@@ -45,11 +48,20 @@ Xvbn_ref VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 
 * VCN
 Xvcn_source VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ I_B
-Xvcn_ref VCN VCN cascode VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ reference device of VCN
+Xvcn_ref VCN VCN cascode VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ reference device of VCN
 
-* I_B and the CTAT share both flow in this string, so the cascode source stays near
-* 0.37 V from -20 to 85 C instead of following the PTAT current alone.
-Xcascode_1 cascode cascode_1 VSS sky130_fd_pr__res_high_po_1p41 l=41 $ 117 kOhm in all
+* The six cascode gates of the three op amps load VCN with about 4 pF and couple their
+* folding nodes into it. Without a bypass the line rang at 3.8 MHz at ff_hot, through
+* every cascode at once. Two MOS capacitors, inverted at every corner, hold it.
+Xvcn_bypass_1 VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 pF each
+Xvcn_bypass_2 VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* I_B and the CTAT share both flow in this string, so the cascode source moves less over
+* temperature than with the PTAT current alone. Nine units hold the folding nodes low
+* (0.25 V at ss_cold to 0.35 V at ff_hot), which leaves the input pair 0.36 V of Vsd at
+* ff_hot: there its output conductance, which the cascodes' mismatch turns into a
+* common-mode error, falls steeply with Vsd. The sinks keep about 30 mV above saturation.
+Xcascode_1 cascode cascode_1 VSS sky130_fd_pr__res_high_po_1p41 l=41 $ 87.8 kOhm in all
 Xcascode_2 cascode_1 cascode_2 VSS sky130_fd_pr__res_high_po_1p41 l=41
 Xcascode_3 cascode_2 cascode_3 VSS sky130_fd_pr__res_high_po_1p41 l=41
 Xcascode_4 cascode_3 cascode_4 VSS sky130_fd_pr__res_high_po_1p41 l=41
@@ -57,10 +69,7 @@ Xcascode_5 cascode_4 cascode_5 VSS sky130_fd_pr__res_high_po_1p41 l=41
 Xcascode_6 cascode_5 cascode_6 VSS sky130_fd_pr__res_high_po_1p41 l=41
 Xcascode_7 cascode_6 cascode_7 VSS sky130_fd_pr__res_high_po_1p41 l=41
 Xcascode_8 cascode_7 cascode_8 VSS sky130_fd_pr__res_high_po_1p41 l=41
-Xcascode_9 cascode_8 cascode_9 VSS sky130_fd_pr__res_high_po_1p41 l=41
-Xcascode_10 cascode_9 cascode_10 VSS sky130_fd_pr__res_high_po_1p41 l=41
-Xcascode_11 cascode_10 cascode_11 VSS sky130_fd_pr__res_high_po_1p41 l=41
-Xcascode_12 cascode_11 VSS VSS sky130_fd_pr__res_high_po_1p41 l=41
+Xcascode_9 cascode_8 VSS VSS sky130_fd_pr__res_high_po_1p41 l=41
 
 * CTAT SHARE
 Xctat_feed ctat_drain VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.7 uA

@@ -34,8 +34,8 @@ XM11c X2 GS S11c VSS sky130_fd_pr__nfet_01v8 w=14 l=20 ad=4.06 as=4.06 pd=28.58 
 XM11c_low S11c GS VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * CASCODES
-XM3 Y1 VCN X1 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; Vt mismatch of M3/M4 sets the CMRR at ff_hot
-XM4 Y2 VCN X2 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM3 Y1 VCN X1 VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; Vt mismatch of M3/M4 sets the CMRR at ff_hot, so wide; L = 1 for the gain margin
+XM4 Y2 VCN X2 VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * MIRROR
 XM5 Y1 Y1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; low gm for offset, Vsd,sat under Vsg of M8

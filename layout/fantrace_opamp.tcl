@@ -2,7 +2,7 @@
 # Total width over all fingers, length and fingers, in um, as in the schematic
 array set size {
     M1  {100 1.6 10}    M7  {32 2 4}    M12 {8 2 1}    M13 {50 1 5}
-    M10 {14 20 1}       M3  {40 1 4}    M9  {32 2 8}
+    M10 {14 20 1}       M3  {80 1 4}    M9  {32 2 8}
     M5  {24 8 1}        M8  {40 1 4}
 }
 # M1 stands for all eight pair instances, M10 for every sink unit and its lower half,

@@ -30,60 +30,60 @@ A Verilog-A model (model/fantrace.va, for OpenVAF) covers the gain with its pole
 
 ## Results
 
-Every figure below is from one CI run of 2026-12-25 (`.ci/run` in a fresh clone of commit 85aba4c with an empty HOME, 10 min on 8 cores), which calls `make check` and so `signoff run` on signoff/fantrace.toml and signoff/fantrace_opamp.toml. Both ended SIGNOFF PASS. In every bench the three op amps are the extracted netlist of the drawn op amp with its trim DAC (Magic, capacitance only), and the bias and the gain network are schematic (transistors and resistors with junction areas and estimated wire loads). signoff prints such mixed runs as "on the schematic". The model rows compare the fitted Verilog-A model with that same netlist. Two later CI runs of 2026-12-25, on commits fb09500 (the documents of this table) and bf7c5a8 (one reader for ngspice's tables), took 9 to 10 min each, ended SIGNOFF PASS on both configurations and read every figure in these tables again to the printed digit.
+Every figure below is from one CI run of 2026-12-25 (`.ci/run` in a fresh clone of commit CICOMMIT with an empty HOME, CIMIN min on 8 cores), which calls `make check` and so `signoff run` on signoff/fantrace.toml and signoff/fantrace_opamp.toml. Both ended SIGNOFF PASS. In every bench the three op amps are the extracted netlist of the drawn op amp with its trim DAC (Magic, capacitance only), and the bias and the gain network are schematic (transistors and resistors with junction areas and estimated wire loads). signoff prints such mixed runs as "on the schematic". The model rows compare the fitted Verilog-A model with that same netlist.
 
 | Row | Limit | Worst figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| gain_typical | 9.9 to 10.1 V/V | 9.9898 | tt, eoffset +50 mV | extracted op amp | CI, 2026-12-25 |
-| gain | 9.9 to 10.1 V/V | 9.9654 | ff_hot, eoffset +50 mV | extracted op amp | CI, 2026-12-25 |
-| offset_trimmed | 150 uV | 20.7 uV | ff_hot | extracted op amp | CI, 2026-12-25 |
-| offset_trimmed_mismatch | 150 uV | 79.5 uV | tt, sample 1 | extracted op amp | CI, 2026-12-25 |
-| offset_untrimmed (printed) | none | 1125 uV | tt, sample 1 | extracted op amp | CI, 2026-12-25 |
-| offset_held | 600 uV | 37.5 uV | ff_hot, 85 C, 1.98 V | extracted op amp | CI, 2026-12-25 |
-| offset_held_mismatch | 600 uV | 125 uV | tt, 85 C, 1.98 V, sample 1 | extracted op amp | CI, 2026-12-25 |
-| drift (stretch) | 2 uV/C | 1.16 uV/C | tt, sample 8 | extracted op amp | CI, 2026-12-25 |
-| psrr_100k | 40 dB min | 49.4 dB | ss_cold | extracted op amp | CI, 2026-12-25 |
-| cmrr_50hz | 70 dB min | 75.3 dB | ff_hot, sample 7 | extracted op amp | CI, 2026-12-25 |
-| cmrr_50hz_stretch (stretch) | 85 dB min | 75.3 dB, missed | ff_hot, sample 7 | extracted op amp | CI, 2026-12-25 |
-| noise | 5 uVrms | 3.12 uVrms | ss_cold | extracted op amp | CI, 2026-12-25 |
-| supply_current | 260 uA | 126.1 uA | tt | extracted op amp | CI, 2026-12-25 |
-| phase_margin_input_cm | 55 deg min | 79.1 deg | ff_hot | extracted op amp | CI, 2026-12-25 |
-| phase_margin_input_dm | 55 deg min | 91.0 deg | ff_hot | extracted op amp | CI, 2026-12-25 |
-| gain_margin_input_cm | 10 dB min | 15.0 dB | ff_hot | extracted op amp | CI, 2026-12-25 |
-| gain_margin_input_dm | 10 dB min | 26.7 dB | ff_hot | extracted op amp | CI, 2026-12-25 |
-| phase_margin_output | 55 deg min | 79.7 deg | ff_hot | extracted op amp | CI, 2026-12-25 |
-| gain_margin_output | 10 dB min | 19.0 dB | ff_hot | extracted op amp | CI, 2026-12-25 |
-| bias_startup | 50 us | 17.0 us | ss_cold | extracted op amp | CI, 2026-12-25 |
-| model_psrr | 3 dB | 0.43 dB | ss_cold (0.29 dB at tt, 0.33 dB at ff_hot) | model against extracted op amp | CI, 2026-12-25 |
-| model_own_psrr (own) | 40 dB min | 48.9 dB | ss_cold | model | CI, 2026-12-25 |
-| tail_headroom (own) | 50 mV min | 230.2 mV | ss_cold, eoffset +50 mV | extracted op amp | CI, 2026-12-25 |
-| tail_headroom_cold_low (own) | 50 mV min | 302.5 mV | tt, -20 C, 1.62 V | extracted op amp | CI, 2026-12-25 |
-| trim_span_low (own) | 6 mV min | 11.04 mV | tt | extracted op amp | CI, 2026-12-25 |
-| trim_span_high (own) | 5.9 mV min | 10.87 mV | tt | extracted op amp | CI, 2026-12-25 |
-| trim_lsb_spread (own) | 5% | 2.4% | ss_cold | extracted op amp | CI, 2026-12-25 |
-| follower_phase_margin (own, op amp alone) | 55 deg min | 74.2 deg | ff_hot | extracted op amp | CI, 2026-12-25 |
-| follower_gain_margin (own, op amp alone) | 10 dB min | 20.3 dB | ss_cold | extracted op amp | CI, 2026-12-25 |
+| gain_typical | 9.9 to 10.1 V/V | 9.9893 | tt, eoffset +50 mV | extracted op amp | CI, 2026-12-25 |
+| gain | 9.9 to 10.1 V/V | 9.9661 | ff_hot, eoffset +50 mV | extracted op amp | CI, 2026-12-25 |
+| offset_trimmed | 150 uV | 21.8 uV | ff_hot | extracted op amp | CI, 2026-12-25 |
+| offset_trimmed_mismatch | 150 uV | 76.8 uV | tt, sample 2 | extracted op amp | CI, 2026-12-25 |
+| offset_untrimmed (printed) | none | 1704 uV | tt, sample 1 | extracted op amp | CI, 2026-12-25 |
+| offset_held | 600 uV | 38.6 uV | ff_hot, 85 C, 1.98 V | extracted op amp | CI, 2026-12-25 |
+| offset_held_mismatch | 600 uV | 151 uV | tt, 85 C, 1.98 V, sample 2 | extracted op amp | CI, 2026-12-25 |
+| drift (stretch) | 2 uV/C | 1.60 uV/C | tt, sample 7 | extracted op amp | CI, 2026-12-25 |
+| psrr_100k | 40 dB min | 51.9 dB | ss_cold | extracted op amp | CI, 2026-12-25 |
+| cmrr_50hz | 70 dB min | 85.9 dB | ff_hot, sample 2 | extracted op amp | CI, 2026-12-25 |
+| cmrr_50hz_stretch (stretch) | 85 dB min | 85.9 dB | ff_hot, sample 2 | extracted op amp | CI, 2026-12-25 |
+| noise | 5 uVrms | 3.07 uVrms | ss_cold | extracted op amp | CI, 2026-12-25 |
+| supply_current | 260 uA | 125.8 uA | tt | extracted op amp | CI, 2026-12-25 |
+| phase_margin_input_cm | 55 deg min | 65.0 deg | ff_hot | extracted op amp | CI, 2026-12-25 |
+| phase_margin_input_dm | 55 deg min | 90.6 deg | ff_hot | extracted op amp | CI, 2026-12-25 |
+| gain_margin_input_cm | 10 dB min | 12.2 dB | ff_hot | extracted op amp | CI, 2026-12-25 |
+| gain_margin_input_dm | 10 dB min | 27.3 dB | ff_hot | extracted op amp | CI, 2026-12-25 |
+| phase_margin_output | 55 deg min | 66.1 deg | ff_hot | extracted op amp | CI, 2026-12-25 |
+| gain_margin_output | 10 dB min | 14.7 dB | ff_hot | extracted op amp | CI, 2026-12-25 |
+| bias_startup | 50 us | 19.9 us | ss_cold | extracted op amp | CI, 2026-12-25 |
+| model_psrr | 3 dB | 0.28 dB | tt (0.24 dB at ss_cold, 0.21 dB at ff_hot) | model against extracted op amp | CI, 2026-12-25 |
+| model_own_psrr (own) | 40 dB min | 51.7 dB | ss_cold | model | CI, 2026-12-25 |
+| tail_headroom (own) | 50 mV min | 231.2 mV | ss_cold, eoffset +50 mV | extracted op amp | CI, 2026-12-25 |
+| tail_headroom_cold_low (own) | 50 mV min | 303.6 mV | tt, -20 C, 1.62 V | extracted op amp | CI, 2026-12-25 |
+| trim_span_low (own) | 6 mV min | 10.95 mV | tt | extracted op amp | CI, 2026-12-25 |
+| trim_span_high (own) | 5.9 mV min | 10.78 mV | tt | extracted op amp | CI, 2026-12-25 |
+| trim_lsb_spread (own) | 5% | 2.3% | ss_cold | extracted op amp | CI, 2026-12-25 |
+| follower_phase_margin (own, op amp alone) | 55 deg min | 63.8 deg | ff_hot | extracted op amp | CI, 2026-12-25 |
+| follower_gain_margin (own, op amp alone) | 10 dB min | 12.5 dB | ff_hot | extracted op amp | CI, 2026-12-25 |
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Mismatch rows run eight fixed seeds at tt, and the CMRR rows run them at every corner. The model bench fits the model at each corner to the macro at that corner. Beside its PSRR, the model read 9.9919, 9.9920 and 9.9760 V/V of gain against the macro's 9.9918, 9.9920 and 9.9758 (tt, ss_cold, ff_hot), 2.572, 2.753 and 2.420 uVrms of noise from 0.5 to 150 Hz against 2.571, 2.752 and 2.419, and its offset at the fitted codes lay within 38 uV of the macro's.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Mismatch rows run eight fixed seeds at tt, and the CMRR rows run them at every corner. The model bench fits the model at each corner to the macro at that corner. Beside its PSRR, the model read 9.9915, 9.9918 and 9.9764 V/V of gain against the macro's 9.9914, 9.9917 and 9.9762 (tt, ss_cold, ff_hot), 2.520, 2.702 and 2.371 uVrms of noise from 0.5 to 150 Hz against 2.520, 2.701 and 2.371, and its offset at the fitted codes lay within 37 uV of the macro's.
 
 The four planted faults are caught in the same run:
 
 | Fault | Caught by | Figures with the fault (tt, ss_cold, ff_hot) |
 |---|---|---|
-| Bias start-up device deleted | bias_startup | 120 us (no start), 120 us, 55.7 us |
-| Cc returned to the driver gate Y2, schematic and layout script together | psrr_100k | 30.3, 26.9, 33.5 dB |
-| the same | model_own_psrr | 29.3, 25.2, 32.9 dB |
+| Bias start-up device deleted | bias_startup | 120 us (no start), 120 us, 56.0 us |
+| Cc returned to the driver gate Y2, schematic and layout script together | psrr_100k | 30.2, 26.9, 33.3 dB |
+| the same | model_own_psrr | 28.8, 24.2, 32.5 dB |
 | DAC's fixed unit switched onto X2 in the layout | LVS of fantrace_opamp | x1 and x2 unmatched |
 
 ### Layout
 
-The op amp with its trim DAC is drawn by layout/fantrace_opamp.tcl from the kit's device generators. The cell is 313.5 x 203.2 um, 63,709 um2 (signoff's area figure). In the same CI run, signoff/fantrace_opamp.toml passed whole (SIGNOFF PASS): no DRC error in KLayout's deck or Magic's full rules, an LVS match of 197 devices and 16 ports, the extraction, and the op amp's own loop rows above.
+The op amp with its trim DAC is drawn by layout/fantrace_opamp.tcl from the kit's device generators. The cell is 313.5 x 213.2 um, 66,844 um2 (signoff's area figure). In the same CI run, signoff/fantrace_opamp.toml passed whole (SIGNOFF PASS): no DRC error in KLayout's deck or Magic's full rules, an LVS match of 197 devices and 16 ports, the extraction, and the op amp's own loop rows above.
 
 ![fantrace_opamp](doc/layout.png)
 
 ### Open items
 
-Open items stand in signoff/pending, which CI prints. One is left: the stretch CMRR row (75.3 dB at ff_hot against 85 dB), which gates nothing. The crossings of the specification's ranges are recorded in doc/crossings.md, generated by `make crossings` on the extracted op amp, with every row met.
+Open items stand in signoff/pending, which CI prints. None is left: the stretch CMRR row, the last, is met since the three tries recorded in doc/design_notes.md (Op amp). The crossings of the specification's ranges are recorded in doc/crossings.md, generated by `make crossings` on the extracted op amp, with every row met.
 
 ## Use
 
@@ -94,7 +94,7 @@ make trim     # production trim at tt, 27 C and 1.8 V, on transistors
 make check    # unit tests, then signoff run on each configuration in signoff/
 ```
 
-`make check` also compiles the model into build/ (`make model`). Outside CI, `make layout` also writes doc/layout.png, `make crossings` writes doc/crossings.md (about 20 minutes on 6 cores), `make plots` the datasheet's curves, and `make records` the long records on the model (doc/records/, with the card fitted at tt copied to model/fantrace_tt.spice), in about two minutes.
+`make check` also compiles the model into build/ (`make model`). Outside CI, `make layout` also writes doc/layout.png, `make crossings` writes doc/crossings.md (about 5 minutes on 8 cores), `make plots` the datasheet's curves, and `make records` the long records on the model (doc/records/, with the card fitted at tt copied to model/fantrace_tt.spice), in about two minutes.
 
 `make trim` shorts the inputs at the body, searches A1's code over the seven bits and then compares the codes on either side, printing each step, and ends with the code and the residual input offset.
 

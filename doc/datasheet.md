@@ -34,28 +34,28 @@ Rows marked (own) are project rows beside the specification's. The netlist colum
 
 | Parameter | Condition | Figure | Limit | Netlist |
 |---|---|---|---|---|
-| Gain at 40 Hz | tt, ±50 mV electrode offset | 9.9898 V/V at worst | 9.9 to 10.1 | extracted |
-| Gain at 40 Hz | every corner, ±50 mV electrode offset | 9.9654 V/V at worst (ff_hot) | 9.9 to 10.1 | extracted |
-| Input offset before trim | tt, 8 samples, code 64 | 1125 uV at worst | printed | extracted |
-| Input offset after trim | tt, 8 samples, 27 C, 1.8 V | 79.5 uV at worst | 150 uV | extracted |
-| Input offset after trim | each corner, no mismatch | 20.7 uV at worst (ff_hot) | 150 uV | extracted |
-| Offset with the code kept | -20 and 85 C, 1.62 and 1.98 V, 8 samples | 125 uV at worst | 600 uV | extracted |
-| Offset drift after trim | tt, 8 samples, -20 to 85 C, box method | 1.16 uV/C at worst | 2 uV/C (stretch) | extracted |
-| PSRR at 100 kHz, input-referred | every corner | 49.4 dB at worst (ss_cold) | 40 dB | extracted |
-| CMRR at 50 Hz | 8 samples at every corner | 75.3 dB at worst (ff_hot) | 70 dB (85 dB stretch, missed) | extracted |
-| Input noise, 0.5 to 150 Hz | every corner, codes 0, 64, 127 | 3.12 uVrms at worst (ss_cold) | 5 uVrms | extracted |
-| Supply current | tt | 126.1 uA | 260 uA | extracted |
-| Phase margin, input op amps | every corner, common and differential mode | 79.1 deg at worst (ff_hot) | 55 deg | extracted |
-| Phase margin, output op amp | every corner, 20 pF | 79.7 deg at worst (ff_hot) | 55 deg | extracted |
-| Gain margin | every corner, every loop | 15.0 dB at worst (ff_hot) | 10 dB | extracted |
-| Bias start-up | 10 us supply ramp | 17.0 us at worst (ss_cold) | 50 us | extracted |
-| Model against transistors, PSRR at 100 kHz | every corner | 0.43 dB at worst (ss_cold) | 3 dB | model against extracted |
-| Model's own PSRR at 100 kHz (own) | every corner | 48.9 dB at worst (ss_cold) | 40 dB | model |
-| Tail margin (own) | every corner, ±50 mV electrode offset | 230.2 mV at worst (ss_cold) | 50 mV | extracted |
-| Tail margin (own) | tt at -20 C and 1.62 V | 302.5 mV | 50 mV | extracted |
-| Trim span below and above mid-code (own) | every corner | 11.04 and 10.87 mV at worst (tt) | 6 and 5.9 mV | extracted |
-| Trim step spread (own) | -20 and 85 C against 27 C, every corner | 2.4% at worst (ss_cold) | 5% | extracted |
-| Op amp alone, phase and gain margin (own) | A1's common-mode loop, every corner | 74.2 deg and 20.3 dB at worst | 55 deg, 10 dB | extracted |
+| Gain at 40 Hz | tt, ±50 mV electrode offset | 9.9893 V/V at worst | 9.9 to 10.1 | extracted |
+| Gain at 40 Hz | every corner, ±50 mV electrode offset | 9.9661 V/V at worst (ff_hot) | 9.9 to 10.1 | extracted |
+| Input offset before trim | tt, 8 samples, code 64 | 1704 uV at worst | printed | extracted |
+| Input offset after trim | tt, 8 samples, 27 C, 1.8 V | 76.8 uV at worst | 150 uV | extracted |
+| Input offset after trim | each corner, no mismatch | 21.8 uV at worst (ff_hot) | 150 uV | extracted |
+| Offset with the code kept | -20 and 85 C, 1.62 and 1.98 V, 8 samples | 151 uV at worst | 600 uV | extracted |
+| Offset drift after trim | tt, 8 samples, -20 to 85 C, box method | 1.60 uV/C at worst | 2 uV/C (stretch) | extracted |
+| PSRR at 100 kHz, input-referred | every corner | 51.9 dB at worst (ss_cold) | 40 dB | extracted |
+| CMRR at 50 Hz | 8 samples at every corner | 85.9 dB at worst (ff_hot) | 70 dB (85 dB stretch, met) | extracted |
+| Input noise, 0.5 to 150 Hz | every corner, codes 0, 64, 127 | 3.07 uVrms at worst (ss_cold) | 5 uVrms | extracted |
+| Supply current | tt | 125.8 uA | 260 uA | extracted |
+| Phase margin, input op amps | every corner, common and differential mode | 65.0 deg at worst (ff_hot) | 55 deg | extracted |
+| Phase margin, output op amp | every corner, 20 pF | 66.1 deg at worst (ff_hot) | 55 deg | extracted |
+| Gain margin | every corner, every loop | 12.2 dB at worst (ff_hot) | 10 dB | extracted |
+| Bias start-up | 10 us supply ramp | 19.9 us at worst (ss_cold) | 50 us | extracted |
+| Model against transistors, PSRR at 100 kHz | every corner | 0.28 dB at worst (tt) | 3 dB | model against extracted |
+| Model's own PSRR at 100 kHz (own) | every corner | 51.7 dB at worst (ss_cold) | 40 dB | model |
+| Tail margin (own) | every corner, ±50 mV electrode offset | 231.2 mV at worst (ss_cold) | 50 mV | extracted |
+| Tail margin (own) | tt at -20 C and 1.62 V | 303.6 mV | 50 mV | extracted |
+| Trim span below and above mid-code (own) | every corner | 10.95 and 10.78 mV at worst (tt) | 6 and 5.9 mV | extracted |
+| Trim step spread (own) | -20 and 85 C against 27 C, every corner | 2.3% at worst (ss_cold) | 5% | extracted |
+| Op amp alone, phase and gain margin (own) | A1's common-mode loop, every corner | 63.8 deg and 12.5 dB at worst (ff_hot) | 55 deg, 10 dB | extracted |
 
 ### Common-mode rejection
 
@@ -63,17 +63,17 @@ The cmrr bench prints, beside the total, each input op amp's input error under c
 
 | Corner | A1 | A2 | Rest | Total |
 |---|---|---|---|---|
-| tt | -49.9 to -37.5 | 39.7 to 53.3 | -28.9 to 84.2 | -21.1 to 93.2 |
-| ss_cold | -48.7 to -35.3 | 41.7 to 52.2 | -29.3 to 83.5 | -21.8 to 91.3 |
-| ff_hot | -232.9 to -111.7 | 76.8 to 211.2 | -20.8 to 92.4 | -84.1 to 171.9 |
+| tt | -50.2 to -35.3 | 35.3 to 50.4 | -22.4 to 18.0 | -34.6 to 18.1 |
+| ss_cold | -48.3 to -36.2 | 35.0 to 47.6 | -22.8 to 17.6 | -32.0 to 16.5 |
+| ff_hot | -130.6 to -111.5 | 102.5 to 140.8 | -15.9 to 25.8 | -27.7 to 50.5 |
 
-The common part of A1's and A2's shares is each follower's finite loop gain, and it cancels between them. At tt and ss_cold the bridge sets the worst sample. At ff_hot the loop gain of the input op amps falls by about 9 dB and the spread between A1 and A2 sets it.
+The common part of A1's and A2's shares is each follower's finite loop gain, and it cancels between them. At tt and ss_cold the worst samples read 89.2 and 89.9 dB, with A1, A2 and the bridge all of a size. At ff_hot (85.9 dB) the spread between A1 and A2 sets the worst sample: there the cascodes' Vt mismatch reaches the input through the pair's output conductance, and the folding nodes sit low to keep the pair's Vsd up (doc/design_notes.md, Op amp). The bridge, R3 and R4 as two parallel strings of 5p73 units a leg, takes about 121,000 um2 of resistor body, and the rest (the bridge with REF's source and A3) stays within 26 ppm.
 
 ## Offset trim
 
-The trim DAC of A1 steers 128 unit currents between the two folding nodes. Code k sends k units to one side and 128 - k to the other, so code 64 is balanced, and raising the code raises V(OUT) - V(REF). The unit current follows the input pair's transconductance over temperature, so the step holds within 2.4% from -20 to 85 C and a code found at 27 C holds.
+The trim DAC of A1 steers 128 unit currents between the two folding nodes. Code k sends k units to one side and 128 - k to the other, so code 64 is balanced, and raising the code raises V(OUT) - V(REF). The unit current follows the input pair's transconductance over temperature, so the step holds within 2.3% from -20 to 85 C and a code found at 27 C holds.
 
-Both offsets are referred to the input as (V(OUT) - V(REF)) / 10 with the inputs shorted. Over eight mismatch samples at tt the offset before trim (code 64) is 1125 uV at worst, and after trim 79.5 uV at worst. With the code kept, the worst over the samples at -20 and 85 C and at 1.62 and 1.98 V is 125 uV.
+Both offsets are referred to the input as (V(OUT) - V(REF)) / 10 with the inputs shorted. Over eight mismatch samples at tt the offset before trim (code 64) is 1704 uV at worst, and after trim 76.8 uV at worst. With the code kept, the worst over the samples at -20 and 85 C and at 1.62 and 1.98 V is 151 uV.
 
 The trim procedure at production test is:
 
@@ -85,7 +85,7 @@ The trim procedure at production test is:
 
 `make trim` runs this procedure on the transistor netlist at tt and prints each step, the code and the residual offset.
 
-The offset against every code at -20, 27 and 85 C comes from the model (doc/records/trim.md, generated by `make records`). On the card fitted at tt the step is 172.9 uV at 27 C, the code-64 step is the largest DNL at -0.24 LSB, the DAC is monotonic at all three temperatures, and the mean step moves by +1.6% at -20 C and +0.35% at 85 C. The model's bit weights come from one code each, so its DNL is the transistors' at tt without mismatch, and a part's own mismatch adds to it.
+The offset against every code at -20, 27 and 85 C comes from the model (doc/records/trim.md, generated by `make records`). On the card fitted at tt the step is 171.5 uV at 27 C, the code-64 step is the largest DNL at -0.23 LSB, the DAC is monotonic at all three temperatures, and the mean step moves by +1.6% at -20 C and +0.42% at 85 C. The model's bit weights come from one code each, so its DNL is the transistors' at tt without mismatch, and a part's own mismatch adds to it.
 
 ![Offset against trim code, Verilog-A model](records/trim_codes.png)
 
@@ -107,7 +107,7 @@ model/fantrace.va is a Verilog-A model of the macro for OpenVAF, with the same p
 - input noise of density en^2 + kf / f^a (white_noise and flicker_noise, which ngspice's .noise reads);
 - a constant supply current.
 
-The model bench (`python3 -m fantrace.model`) fits the parameters to the transistor macro at each sign-off corner and then runs the model beside it. The card fitted at tt is model/fantrace_tt.spice, copied there by `make records`. In the CI run the model's PSRR at 100 kHz was within 0.29 dB (tt), 0.43 dB (ss_cold) and 0.33 dB (ff_hot) of the transistors', its gain within 0.002%, its noise from 0.5 to 150 Hz within 0.001 uVrms, and its offset at the fitted codes within 38 uV. The largest offset error is at code 127, where the DAC's bits do not add exactly.
+The model bench (`python3 -m fantrace.model`) fits the parameters to the transistor macro at each sign-off corner and then runs the model beside it. The card fitted at tt is model/fantrace_tt.spice, copied there by `make records`. In the CI run the model's PSRR at 100 kHz was within 0.28 dB (tt), 0.24 dB (ss_cold) and 0.21 dB (ff_hot) of the transistors', its gain within 0.002%, its noise from 0.5 to 150 Hz within 0.001 uVrms, and its offset at the fitted codes within 37 uV. The largest offset error is at code 127, where the DAC's bits do not add exactly.
 
 To use the model in a top-level ngspice run:
 
@@ -132,11 +132,11 @@ Two records are too long for CI and run on the model with `make records`. Their 
 
 | Record | Figures (model, card fitted at tt) |
 |---|---|
-| doc/records/trim.md, offset at all 128 codes at -20, 27 and 85 C | code 64 found at 27 C, 16.1 uV after trim, 14.3 and 21.8 uV with the code kept at -20 and 85 C, step spread 1.6% |
-| doc/records/ecg.md, 10 s of a 1 mVpp ECG-like wave on a 50 mV electrode offset with a seeded noise source | gain 9.998 V/V, input noise 2.50 uVrms from 0.5 to 150 Hz, 34.6 dB signal-to-noise ratio |
+| doc/records/trim.md, offset at all 128 codes at -20, 27 and 85 C | code 64 found at 27 C, 16.7 uV after trim, 14.6 and 22.9 uV with the code kept at -20 and 85 C, step spread 1.6% |
+| doc/records/ecg.md, 10 s of a 1 mVpp ECG-like wave on a 50 mV electrode offset with a seeded noise source | gain 9.998 V/V, input noise 2.45 uVrms from 0.5 to 150 Hz, 34.8 dB signal-to-noise ratio |
 
 ## Layout
 
-The op amp with its trim DAC is one cell of 313.5 x 203.2 um (63,709 um2), used three times. From the bottom, the rows hold the folding sinks with the replica sink, the cascodes and the output current source, the DAC array, the input pair with the tail, and the mirror with the output driver. Cc is a 3 x 3 array of MIM units at the right. The input pair is common-centroid (ABBA over BAAB) in its own n-well on TAIL, with a dummy at both ends of each row, and the DAC's 128 units sit in a regular array with a ring of dummies, each bit spread about the array's centre.
+The op amp with its trim DAC is one cell of 313.5 x 213.2 um (66,844 um2), used three times. From the bottom, the rows hold the folding sinks with the replica sink, the cascodes and the output current source, the DAC array, the input pair with the tail, and the mirror with the output driver. Cc is a 3 x 3 array of MIM units at the right. The input pair is common-centroid (ABBA over BAAB) in its own n-well on TAIL, with a dummy at both ends of each row, and the DAC's 128 units sit in a regular array with a ring of dummies, each bit spread about the array's centre.
 
 ![fantrace_opamp layout](layout.png)

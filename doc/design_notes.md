@@ -20,7 +20,7 @@ We keep here each design failure met while building fantrace, with its cause and
   | 2 | input pair at L = 3.2 (W = 200, nf = 20) | 76.4 dB |
   | 3 | mirror M5/M6 at W = 48 | 73.8 dB |
 
-  The baseline with nine Cc units read 74.2 dB (the draw moves with the netlist, so 68.4 dB before). We then put 1 mV in series with one gate at a time at ff_hot (no mismatch) and read A1's share. M3 and M4 moved it by +47 and -48 ppm a millivolt, every other device by 13 ppm or less. At W = 5, L = 1 their Vt sigma is about 2 mV, which is the spread we saw. The cascodes are now W = 40, L = 1 (nf = 4), with the VCN reference device scaled to keep the folding nodes where they were (W = 32, L = 1, nf = 4). The sweep that chose the size:
+  The baseline with nine Cc units read 74.2 dB (the draw moves with the netlist, so 68.4 dB before). We then put 1 mV in series with one gate at a time at ff_hot (no mismatch) and read A1's share. M3 and M4 moved it by +47 and -48 ppm a millivolt, every other device by 13 ppm or less. At W = 5, L = 1 their Vt sigma is about 2 mV, which is the spread we saw. The cascodes went to W = 40, L = 1 (nf = 4), with the VCN reference device scaled to keep the folding nodes where they were (W = 32, L = 1, nf = 4); the stretch tries below took them to W = 80. The sweep that chose the size:
 
   | M3/M4 | Worst of 24 (3 corners x 8) | Gain margin, input common mode |
   |---|---|---|
@@ -31,7 +31,18 @@ We keep here each design failure met while building fantrace, with its cause and
   | W = 40, L = 1 | 84.0 dB | 16.7 dB |
 
   Longer cascodes put their gate capacitance on X2, the node that Cc returns to, and cost gain margin. The remaining common part of the shares (about -150 ppm for A1 and +150 ppm for A2 at ff_hot, 40 ppm at tt) is the follower's finite loop gain (79 dB at ff_hot against 88 dB at tt), which cancels between A1 and A2.
-- **CMRR on the extracted op amp.** The CI run on the extracted op amp reads 75.3 dB at worst (ff_hot, sample 7) where the schematic read 84.0 dB with the same seeds. The extraction splits each multi-finger device into one device a finger, so every sample draws a different mismatch, and the input op amps' shares at ff_hot spread by 120 to 135 ppm over the eight samples against 44 to 55 ppm on the schematic. The row is met with 5 dB to spare. The stretch row (85 dB) stays on the pending list.
+- **CMRR on the extracted op amp, and the stretch row.** The first CI run on the extracted op amp read 75.3 dB at worst (ff_hot, sample 7) where the schematic had read 84.0 dB with the same seeds. The extraction splits each multi-finger device into one device a finger, so every sample draws a different mismatch, and the input op amps' shares at ff_hot spread by 120 to 135 ppm over the eight samples against 44 to 55 ppm on the schematic. That met the 70 dB row and missed the 85 dB stretch row. Three recorded tries at the stretch row followed, each a `signoff sim signoff/fantrace.toml cmrr` run at tt, ss_cold and ff_hot (8 samples each, extracted op amp). Since any change of device count moves every sample's draws, the table gives the standard deviation of the total share over the eight ff_hot samples beside the worst figure.
+
+  | Try | Change | Worst, ff_hot | Worst, tt / ss_cold | Total share sigma, ff_hot |
+  |---|---|---|---|---|
+  | before | (first extracted run) | 75.3 dB | 80.6 / 80.8 dB | 91 ppm |
+  | 1 | R3 and R4 each two parallel strings of the same unit, four times the area | 83.1 dB | 92.1 / 91.8 dB | 55 ppm |
+  | 2 | and the cascodes M3/M4 at W = 80, L = 1 (VCN reference W = 64) | 79.5 dB | 88.9 / 89.4 dB | 49 ppm |
+  | 3 | and the VCN string cut from 12 to 9 units, which lowers the folding nodes | 85.8 dB | 89.2 / 89.8 dB | 24 ppm |
+
+  Try 1 took the bridge's share from a sigma of 38 ppm to 11 ppm and left A1 and A2. Try 2 halved the cascodes' Vt variance, yet the op amps' shares still spread by 19 and 42 ppm. A gate-offset scan on the schematic at ff_hot (no mismatch, 1 mV in series with one gate at a time in A1) then showed why the cascodes matter at ff_hot alone: they move A1's share by 47 ppm a millivolt at ff_hot and by 4.7 at tt. At ff_hot the lvt pair has only 0.28 V of Vsd, where its output conductance changes steeply with Vsd. A cascode Vt step puts X1 and X2 apart, the two halves of the pair then differ in output conductance, and the common mode, which moves TAIL against the fixed folding nodes, turns that into a differential current. Moving both cascode gates down by 50, 80 and 100 mV in the scan cut the figure to 27, 20 and 16 ppm a millivolt, while the sinks' figures rose from 11 to 15 ppm a millivolt. Try 3 lowers the folding nodes by about 85 mV at ff_hot (0.35 V there, 0.28 V at tt, 0.25 V at ss_cold), which leaves the pair 0.36 V and the sinks about 30 mV above saturation at ff_hot. With 10 units the worst read 84.3 dB, with 9 units 85.8 dB, and the stretch row is met at every corner. The costs are the bridge's area, 96 units of 5.73 x 220 um or about 121,000 um2 of resistor body against 30,000 um2 before, and loop margin. The bridge's fourfold capacitance sits in A3's feedback path: at ff_hot the output loop read 78.8 deg and 17.4 dB with the first bridge and 66.1 deg and 14.7 dB with the new one (loop_output bench, same netlist otherwise). The wider cascodes load X2, where Cc returns, and with the lower folding nodes the input common-mode loop went from 79.1 deg and 15.0 dB to 65.0 deg and 12.2 dB at ff_hot. Every margin row is still met at every corner (CI run named in the README) and at the crossings (doc/crossings.md).
+
+  Try 3 brought out two faults of the bias, both mended before the CI run (see Bias): the VCN line rang at 3.8 MHz at ff_hot, and the start-up kick stayed half on at ff_hot.
 - **The op amp alone is not a unity follower on its own input.** Driving its inverting input directly, the follower sees the pair's gate capacitance (about 10 pF) as a load, and the pole pair of the compensation peaks near 7 MHz. The gain margin read 3 to 5 dB with 150 kOhm and -3 dB with 20 pF (follower bench, extracted op amp). Every loop in fantrace closes through R1 or R3 || R4, which isolate that capacitance, so the op amp's own row in the analog configuration is A1's common-mode loop (50 kOhm into the inverting input, 150 kOhm to REF), at 74 deg and 20 dB at worst.
 
 ## Bias
@@ -43,12 +54,15 @@ We keep here each design failure met while building fantrace, with its cause and
 - **Capacitor start-up left a second DC solution.** A MIM kick capacitor kept the zero state as an operating point and made VBT slow (22 to 24 us). The VCN pull-up and a VBT precharge follower replaced it, and .op now finds the running state at every corner.
 - **Bias current at ff_hot** is 17.0 uA against a 15 uA budget, because I_B rises at low resistance and 85 C. It is 13.0 uA at tt. The supply row is unaffected.
 - **Start-up from leakage at ff_hot.** With the start-up device removed the core still starts at ff_hot, after 76 us. The planted fault therefore fails the start-up row at ff_hot on time and at tt and ss_cold on a bias that never starts.
+- **VCN rang at 3.8 MHz at ff_hot.** With the wider cascodes and the lower VCN string, the signal and headroom transients at ff_hot ran 20 minutes instead of one, and a run with the outputs saved showed VCN, VBP and every folding node swinging by 4 to 18 mV at 3.84 MHz (headroom bench, ff_hot, eoffset -50 mV, extracted op amp). The six cascode gates of the three op amps hang on VCN with about 4 pF and couple their folding nodes into it, so the shared line closes a loop through every cascode at once. An ideal 1 pF capacitor from VCN to VSS, added to a scratch copy of that deck, already stopped it. VCN now carries two nfet MOS capacitors of W = 20, L = 15 (about 5 pF, inverted at every corner), and the headroom bench at ff_hot runs in 48 s again.
+- **The start-up kick stayed on at ff_hot.** Lowering VCN by about 0.1 V at ff_hot raised the Vsg of Xkick_pull, whose gate is on VCN, and the W = 1 sense device no longer held kick down: kick sat at 0.56 V, Xstart fed VBP from VDD, and the PSRR at 100 kHz fell from 59 to 40 dB at ff_hot (psrr bench, extracted op amp; with 11 string units it read 59.1 dB, with 10 units 40.9 dB). Xkick_sense is now W = 4 and Xkick_pull L = 8, which holds kick at 9 mV at ff_hot and leaves the start-up time at 14.7 to 19.9 us over the corners (startup bench).
 
 ## Benches and measurement
 
 - **A dead bias voided the start-up row instead of failing it.** The start-up bench first quit without a figure when the bias never started, and the sign-off tool counts a run with no value as an error, not as a miss, so the planted fault that removes the start-up device was not caught. The bench now prints the length of its window (120 us) as the settling time when a line is off or still moving at the end, which fails the row. The other benches still print nothing on a dead bias.
 
 - **Hand runs differ from sign-off runs.** The sign-off tool runs ngspice with the kit's compatibility setting (ngbehavior=hsa), which reads nf= devices differently. A CMRR deck gave 88.6 dB by hand and 79.1 dB under the tool until the same .spiceinit was used. Only figures from the tool's runs are quoted in the README.
+- **The loop decks stopped on an underflow.** At the crossing with ff devices, high R and C, 85 C and 1.98 V, the output loop's Middlebrook combination read exactly 0 at 668 MHz, where the loop gain is far below -180 dB, and db() stopped the deck with no figure (crossings run). The loop, input-loop and follower decks now sweep to 100 MHz, a decade above the highest pole that bears on a margin, and every margin at the three corners read the same to the printed digit afterwards (loop_input and loop_output, one run a corner).
 - **Noise integral reads low on a coarse sweep.** At 20 points a decade the 0.5 to 150 Hz integral read up to 0.9% low, shrinking as 1/N. The noise deck sweeps 200 points a decade (about -0.1%).
 - **Noise shares by block.** ngspice has no wildcard over vector names, so the deck writes every device's noise to a file and a post script (fantrace.noiseshares) sums it by block. The script fails if the sources do not add up to the total within 2%.
 - **One electrode model.** Every deck repeated Rs, Rp and Cp for each electrode, and the trim bench typed its own copy. The network is now the subcircuit `electrode` in benches/electrode.spice, with a parameter noisy (default 1) for the resistors, and every deck and the trim bench include it. The half-cell sources stay in the decks, because the decks drive and alter them by name. The sign-off tool reads a deck's own .include files into the deck that it runs, comments removed. It looks for a relative path beside the including file first and then from the project's root, so a bench file needs no entry in the configuration. Every figure at tt read the same to the last printed digit after the change, the noise deck's electrode share (noise_electrodes_uvrms, switched by alterparam through the subcircuit's parameter) included.
@@ -57,6 +71,8 @@ We keep here each design failure met while building fantrace, with its cause and
 - **Drift by the box method.** The trim bench printed the slope between -20 and 85 C, which reads 0 on a bowed curve with equal ends. It now prints the largest minus the smallest offset at -20, 27 and 85 C with the 27 C code kept, over 105 K. The trimmed offset stands for 27 C. At tt the curve is monotonic and both read 0.072 uV/C.
 
 ## Model
+
+The figures of this section come from model bench runs at tt on the op amp as it stood before the CMRR stretch tries (cascodes W = 40, twelve VCN string units, the first bridge). The present model figures are in the README's results.
 
 - **The supply path has two zeros.** With the trim pins tied to the rails, the VDD-to-output gain of the macro is flat near 3e-5 up to a zero at about 270 Hz, rises with a slope of one, and rises again from about 70 kHz before its poles near 0.5 MHz. The plan's form with one zero and two poles, fitted from 1 Hz to 20 MHz, left an rms error of 42% on H and read the PSRR at 100 kHz 1.87 dB above the transistors (first model bench run, tt, extracted op amp). With a second zero and the fit band ending at 1 MHz, the error on H is 3.8% and the PSRR agrees within 0.29 dB. Above about 2 MHz the macro has further poles that two poles cannot follow, and none of them bears on the 100 kHz figure.
 - **The trim step bows with temperature.** The span from code 0 to code 127 is 1.6% larger at -20 C and 0.35% larger at 85 C than at 27 C (tt). With the plan's linear term alone, the model's offset at codes 0 and 127 was 127 uV off at -20 C. The step now has a square term as well, fitted exactly through the three temperatures, like the mid-code offset. The largest offset error left is 34 uV, at code 127 and 27 C, where the transistors' bits do not add exactly.
@@ -71,11 +87,11 @@ With Cc returned to Y2 in both the schematic and the layout script, LVS still ma
 
 | Corner | PSRR at 100 kHz, transistors | Model's own PSRR | Model against transistors |
 |---|---|---|---|
-| tt | 30.3 dB | 29.3 dB | 1.0 dB |
-| ss_cold | 26.9 dB | 25.2 dB | 1.7 dB |
-| ff_hot | 33.5 dB | 32.9 dB | 0.6 dB |
+| tt | 30.2 dB | 28.8 dB | 1.5 dB |
+| ss_cold | 26.9 dB | 24.2 dB | 2.7 dB |
+| ff_hot | 33.3 dB | 32.5 dB | 0.8 dB |
 
-The plan expected 31 to 33 dB at every corner. ss_cold reads lower, because the differential gain at 100 kHz is also lower there (8.2 V/V). With the fault the loop of the input op amps peaks, and two real poles fit A only to 24 to 31% rms, which is why the model's error grows to 1.7 dB. In a single run while designing (tt), the input common-mode loop kept only 29.9 deg and 4.3 dB with the fault, so the margin rows fail as well.
+The plan expected 31 to 33 dB at every corner. ss_cold reads lower, because the differential gain at 100 kHz is also lower there (8.2 V/V). With the fault the loop of the input op amps peaks, and two real poles fit A only to 29 to 38% rms, which is why the model's error grows to 2.7 dB at ss_cold, still inside the 3 dB of model_psrr (a row that the fault's entries do not judge). In a single run while designing (tt), the input common-mode loop kept only 29.9 deg and 4.3 dB with the fault, so the margin rows fail as well.
 
 ## Layout
 
