@@ -118,7 +118,7 @@ The plan (fantrace architecture) was reviewed before any circuit work by reviewe
    * - L5
      - An 80 dB budget for each input op amp's CMRR left no margin once the terms add in phase in the worst sample.
      - Serious
-     - Traced by gate-offset sensitivity to the cascodes' Vt mismatch (47 ppm of the common mode a millivolt at ff_hot, 4.7 at tt), which the pair's output conductance at its low Vsd at ff_hot turns into a common-mode error. The cascodes are W = 80, L = 1, the folding nodes sit about 85 mV lower (nine VCN string units), and R3/R4 have four times their first area. The cmrr bench prints A1's and A2's signed shares.
+     - Traced by gate-offset sensitivity to the cascodes' Vt mismatch (47 ppm of the common mode a millivolt at ff_hot, 4.7 at tt), which the pair's output conductance at its low Vsd at ff_hot turns into a common-mode error. The cascodes are W = 80, L = 1, the folding nodes sit about 80 mV lower at ff_hot (nine VCN string units), and R3/R4 have four times their first area. The cmrr bench prints A1's and A2's signed shares.
      - Rows cmrr_50hz and cmrr_50hz_stretch at every corner with their printed shares.
      - Met, stretch included. 85.9 dB at worst (ff_hot). The shares of A1 and A2 spread by 19 and 38 ppm at ff_hot and by about 15 ppm at tt (three tries recorded in doc/design_notes.md, Op amp).
    * - L6

@@ -40,7 +40,7 @@ We keep here each design failure met while building fantrace, with its cause and
   | 2 | and the cascodes M3/M4 at W = 80, L = 1 (VCN reference W = 64) | 79.5 dB | 88.9 / 89.4 dB | 49 ppm |
   | 3 | and the VCN string cut from 12 to 9 units, which lowers the folding nodes | 85.8 dB | 89.2 / 89.8 dB | 24 ppm |
 
-  Try 1 took the bridge's share from a sigma of 38 ppm to 11 ppm and left A1 and A2. Try 2 halved the cascodes' Vt variance, yet the op amps' shares still spread by 19 and 42 ppm. A gate-offset scan on the schematic at ff_hot (no mismatch, 1 mV in series with one gate at a time in A1) then showed why the cascodes matter at ff_hot alone: they move A1's share by 47 ppm a millivolt at ff_hot and by 4.7 at tt. At ff_hot the lvt pair has only 0.28 V of Vsd, where its output conductance changes steeply with Vsd. A cascode Vt step puts X1 and X2 apart, the two halves of the pair then differ in output conductance, and the common mode, which moves TAIL against the fixed folding nodes, turns that into a differential current. Moving both cascode gates down by 50, 80 and 100 mV in the scan cut the figure to 27, 20 and 16 ppm a millivolt, while the sinks' figures rose from 11 to 15 ppm a millivolt. Try 3 lowers the folding nodes by about 85 mV at ff_hot (0.35 V there, 0.28 V at tt, 0.25 V at ss_cold), which leaves the pair 0.36 V and the sinks about 30 mV above saturation at ff_hot. With 10 units the worst read 84.3 dB, with 9 units 85.8 dB, and the stretch row is met at every corner. The costs are the bridge's area, 96 units of 5.73 x 220 um or about 121,000 um2 of resistor body against 30,000 um2 before, and loop margin. The bridge's fourfold capacitance sits in A3's feedback path: at ff_hot the output loop read 78.8 deg and 17.4 dB with the first bridge and 66.1 deg and 14.7 dB with the new one (loop_output bench, same netlist otherwise). The wider cascodes load X2, where Cc returns, and with the lower folding nodes the input common-mode loop went from 79.1 deg and 15.0 dB to 65.0 deg and 12.2 dB at ff_hot. Every margin row is still met at every corner (CI run named in the README) and at the crossings (doc/crossings.md).
+  Try 1 took the bridge's share from a sigma of 38 ppm to 11 ppm and left A1 and A2. Try 2 halved the cascodes' Vt variance, yet the op amps' shares still spread by 19 and 42 ppm. A gate-offset scan on the schematic at ff_hot (no mismatch, 1 mV in series with one gate at a time in A1) then showed why the cascodes matter at ff_hot alone: they move A1's share by 47 ppm a millivolt at ff_hot and by 4.7 at tt. At ff_hot the lvt pair has only 0.28 V of Vsd, where its output conductance changes steeply with Vsd. A cascode Vt step puts X1 and X2 apart, the two halves of the pair then differ in output conductance, and the common mode, which moves TAIL against the fixed folding nodes, turns that into a differential current. Moving both cascode gates down by 50, 80 and 100 mV in the scan cut the figure to 27, 20 and 16 ppm a millivolt, while the sinks' figures rose from 11 to 15 ppm a millivolt. Try 3 lowers the folding nodes by about 80 mV at ff_hot (0.35 V there, 0.28 V at tt, 0.25 V at ss_cold), which leaves the pair 0.36 V and the sinks about 30 mV above saturation at ff_hot. With 10 units the worst read 84.3 dB, with 9 units 85.8 dB, and the stretch row is met at every corner (85.9 dB at worst in the CI run named in the README, after the two bias mends below). The costs are the bridge's area, 96 units of 5.73 x 220 um or about 121,000 um2 of resistor body against 30,000 um2 before, and loop margin. The bridge's fourfold capacitance sits in A3's feedback path: at ff_hot the output loop read 78.8 deg and 17.4 dB with the first bridge and 66.1 deg and 14.7 dB with the new one (loop_output bench, same netlist otherwise). The wider cascodes load X2, where Cc returns, and with the lower folding nodes the input common-mode loop went from 79.1 deg and 15.0 dB to 65.0 deg and 12.2 dB at ff_hot. Every margin row is still met at every corner (CI run named in the README) and at the crossings (doc/crossings.md).
 
   Try 3 brought out two faults of the bias, both mended before the CI run (see Bias): the VCN line rang at 3.8 MHz at ff_hot, and the start-up kick stayed half on at ff_hot.
 - **The op amp alone is not a unity follower on its own input.** Driving its inverting input directly, the follower sees the pair's gate capacitance (about 10 pF) as a load, and the pole pair of the compensation peaks near 7 MHz. The gain margin read 3 to 5 dB with 150 kOhm and -3 dB with 20 pF (follower bench, extracted op amp). Every loop in fantrace closes through R1 or R3 || R4, which isolate that capacitance, so the op amp's own row in the analog configuration is A1's common-mode loop (50 kOhm into the inverting input, 150 kOhm to REF), at 74 deg and 20 dB at worst.
