@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (fantrace architecture) was reviewed before any circuit work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (C1, C2). The landed first cut was then read and its CI run repeated (D1 to D4), and the layout and model plan was reviewed by working cases by hand (L1 to L7, N1 and N2). Each finding below names the test or run that covers it and its present result. Results are from the CI run named in the README, with the op amp extracted from its layout and the bias and gain network as schematic, unless the entry says otherwise.
+The plan (fantrace architecture) was reviewed before any circuit work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (C1, C2). The landed first cut was then read and its CI run repeated (D1 to D4), and the layout and model plan was reviewed by working cases by hand (L1 to L7, N1 to N4). The plan's review left two questions open (U1, U2), and rows here say how they were settled. Each finding below names the test or run that covers it and its present result. Results are from the CI run named in the README, with the op amp extracted from its layout and the bias and gain network as schematic, unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -151,3 +151,21 @@ The plan (fantrace architecture) was reviewed before any circuit work by reviewe
      - The macro's VDD gain has a second zero near 70 kHz, below its poles near 0.5 MHz. The model's H(s) has two zeros, and the fit band ends at 1 MHz.
      - Row model_psrr at every corner, and the model bench under the Cc fault.
      - Met. 0.21 to 0.28 dB over the corners, and 0.78 to 2.73 dB with the Cc fault. The one-zero form fitted from 1 Hz to 20 MHz had read 1.87 dB at tt (first model bench run, before the trim pins were tied to the rails).
+   * - N4
+     - CI time was expected to stay within 30 minutes with the CMRR samples at every corner.
+     - Checked, holds
+     - None needed.
+     - The CI run named in the README.
+     - Holds. 10 min on 8 cores for both configurations, faults included.
+   * - U1
+     - Not reached by the plan's review: whether the bias start-up device turns off at ff_hot.
+     - Serious (found later)
+     - It did not once the folding nodes were lowered for CMRR: Xkick_pull, whose gate is on VCN, kept kick at 0.56 V at ff_hot and Xstart fed VBP from VDD (PSRR at 100 kHz 39.7 dB). Xkick_sense is W = 4 and Xkick_pull L = 8, which holds kick at 9 mV at ff_hot (doc/design_notes.md, Bias).
+     - Row psrr_100k at every corner, which read the fault, and the crossings record (doc/crossings.md).
+     - Met. 51.9 dB at worst (ss_cold) and 60.3 dB at ff_hot; 53.0 dB at worst over the crossings.
+   * - U2
+     - Not reached by the plan's review: the Q of the compensation's pole pair in detail.
+     - Minor
+     - None beyond the margin rows, which read the pole pair wherever it bears on a loop.
+     - Rows phase_margin_* and gain_margin_* at every corner, the op amp's own follower rows, and the crossings record.
+     - Met. 65.0 deg and 12.2 dB at worst over the corners (input common mode, ff_hot), 63.8 deg and 12.5 dB for the op amp alone, 65.4 deg and 12.2 dB at worst over the crossings.
