@@ -40,9 +40,7 @@ end
 
 * VOLTAGE THEN CURRENT INJECTION
 alter @vprobe[acmag] = 1
-* The sweep stops at 100 MHz: above it the loop gain is below -180 dB, where the Middlebrook
-* combination underflows to zero and db() stops the deck (loop_output at ff devices, high R
-* and C, 85 C and 1.98 V read exactly 0 at 668 MHz).
+* Swept to 100 MHz, as in loop_output.sp, above which the loop gain underflows to zero.
 ac dec 40 1 100meg
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1

@@ -65,9 +65,7 @@ end
 * COMMON MODE, VOLTAGE THEN CURRENT
 alter @vprobe1[acmag] = 1
 alter @vprobe2[acmag] = 1
-* The sweep stops at 100 MHz: above it the loop gain is below -180 dB, where the Middlebrook
-* combination underflows to zero and db() stops the deck (loop_output at ff devices, high R
-* and C, 85 C and 1.98 V read exactly 0 at 668 MHz).
+* Swept to 100 MHz, as in loop_output.sp, above which the loop gain underflows to zero.
 ac dec 40 1 100meg
 alter @vprobe1[acmag] = 0
 alter @vprobe2[acmag] = 0

@@ -32,13 +32,12 @@ Xdegen_3 degen_2 VSS VSS sky130_fd_pr__res_high_po_1p41 l=41
 * START-UP
 * Xkick_pull holds kick high while VCN is low, so Xstart pulls VBP down until the core
 * runs. Once VCN is up, Xkick_sense holds kick at VSS against what Xkick_pull still passes
-* (16 nA at tt, 0.19 uA at ff_hot, where VCN sits lowest against VDD). With the folding
-* nodes lowered, a W = 1 sense device let kick rise to 0.56 V at ff_hot, Xstart then fed
-* VBP from VDD and the PSRR at 100 kHz fell from 59 to 40 dB.
+* (16 nA at tt, 0.19 uA at ff_hot, where VCN sits lowest against VDD), or Xstart would
+* feed VBP from VDD and spoil the supply rejection.
 * Xvbt_precharge lifts VBT while kick is high, because I_T alone takes over 20 us to
 * charge the DAC gates.
 Xstart VBP kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, 4 uA peak at tt
-Xkick_pull kick VCN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long: it stays on once running
+Xkick_pull kick VCN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, since it still conducts once running
 Xkick_sense kick ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks far more than Xkick_pull passes
 Xvbt_precharge VDD kick VBT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a few uA while kick is high
 
@@ -48,11 +47,11 @@ Xvbn_ref VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 
 * VCN
 Xvcn_source VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ I_B
-Xvcn_ref VCN VCN cascode VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ reference device of VCN
+Xvcn_ref VCN VCN cascode VSS sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ scaled with M3/M4, so the folding nodes sit near the string's voltage
 
 * The six cascode gates of the three op amps load VCN with about 4 pF and couple their
-* folding nodes into it. Without a bypass the line rang at 3.8 MHz at ff_hot, through
-* every cascode at once. Two MOS capacitors, inverted at every corner, hold it.
+* folding nodes into it; without a bypass the shared line rings at 3.8 MHz at ff_hot.
+* Two MOS capacitors, inverted at every corner, hold it.
 Xvcn_bypass_1 VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5 pF each
 Xvcn_bypass_2 VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
