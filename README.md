@@ -20,7 +20,7 @@ A Verilog-A model (model/fantrace.va, for OpenVAF) covers the gain with its pole
 
 ## Results
 
-Every figure below is from one CI run of 2026-12-25 (`.ci/run` in a fresh clone of commit 8751cff with an empty HOME, 10 min on 8 cores), which calls `make check` and so `signoff run` on signoff/fantrace.toml and signoff/fantrace_opamp.toml. Both ended SIGNOFF PASS. In every bench the three op amps are the extracted netlist of the drawn op amp with its trim DAC (Magic, capacitance only), and the bias and the gain network are schematic (transistors and resistors with junction areas and estimated wire loads). signoff prints such mixed runs as "on the schematic". The model rows compare the fitted Verilog-A model with that same netlist. A `signoff run` of both configurations in the working tree just before commit 8751cff gave the same figures to the printed digit, and the commit after it changed documents only.
+Every figure below is from one CI run of 2026-12-25 (`.ci/run` in a fresh clone of commit 8751cff with an empty HOME, 10 min on 8 cores), which calls `make check` and so `signoff run` on signoff/fantrace.toml and signoff/fantrace_opamp.toml. Both ended SIGNOFF PASS. In every bench the three op amps are the extracted netlist of the drawn op amp with its trim DAC (Magic, capacitance only), and the bias and the gain network are schematic (transistors and resistors with junction areas and estimated wire loads). signoff prints such mixed runs as "on the schematic". The model rows compare the fitted Verilog-A model with that same netlist. A `signoff run` of both configurations in the working tree just before commit 8751cff gave the same figures to the printed digit, and a second CI run of 2026-12-25, in a fresh clone of commit 20e5493 (comments and documents changed since 8751cff), took 11 min, ended SIGNOFF PASS on both configurations and read every figure again to the printed digit. The commit after 20e5493 changed this README alone.
 
 | Row | Limit | Worst figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
