@@ -28,7 +28,7 @@ Cload out 0 20p
 Vtrim6 trim6 0 {vdd}
 Vtrim_low trim_low 0 0
 
-Xdut vdd 0 inp inn ref out trim6 trim_low trim_low trim_low trim_low trim_low trim_low fantrace
+Xdut vdd 0 inp inn ref out trim6 trim_low trim_low trim_low trim_low trim_low trim_low vdd fantrace
 
 .control
 set num_threads=1

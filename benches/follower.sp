@@ -10,8 +10,8 @@ Vref ref 0 0.9
 * The bias is not drawn, so its schematic is included here beside the drawn op amp.
 * Feedback and load are what A1 sees in common mode: R1 into the inverting input and
 * R3 + R4 to REF, the lightest load of the three loops.
-XBIAS vdd 0 vbp vbn vcn vbt fantrace_bias
-XDUT vdd 0 input feedback drive vbp vbn vcn vbt vdd 0 0 0 0 0 0 fantrace_opamp
+XBIAS vdd 0 vbp vbn vcn vbt vdd enb fantrace_bias
+XDUT vdd 0 input feedback drive vbp vbn vcn vbt vdd 0 0 0 0 0 0 vdd enb fantrace_opamp
 Rfeedback out feedback 50k
 Rload out ref 150k
 

@@ -23,7 +23,7 @@ Rref refdrive ref 10
 Cload out 0 20p
 
 * MACRO AT MID-CODE
-Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 fantrace
+Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 vdd fantrace
 
 * TAIL SOURCE COPIES
 * Copies of M7 biased from nets, because the op amp's own devices lose their names once it is extracted.

@@ -24,16 +24,17 @@ Cload out 0 20p
 
 * MACRO FROM ITS BLOCKS
 * The top cell is rebuilt here so that the probes can sit between the op amp outputs and out1, out2.
-XA1 vdd 0 inp fb1 drive1 vbp vbn vcn vbt vdd 0 0 0 0 0 0 fantrace_opamp
-XA2 vdd 0 inn fb2 drive2 vbp vbn vcn vbt vdd 0 0 0 0 0 0 fantrace_opamp
-XA3 vdd 0 pa na out vbp vbn vcn vbt vdd 0 0 0 0 0 0 fantrace_opamp
+XA1 vdd 0 inp fb1 drive1 vbp vbn vcn vbt vdd 0 0 0 0 0 0 vdd enb fantrace_opamp
+XA2 vdd 0 inn fb2 drive2 vbp vbn vcn vbt vdd 0 0 0 0 0 0 vdd enb fantrace_opamp
+XA3 vdd 0 pa na out vbp vbn vcn vbt vdd 0 0 0 0 0 0 vdd enb fantrace_opamp
 XGAIN out1 out2 fb1 fb2 pa na ref out 0 fantrace_gain
-XBIAS vdd 0 vbp vbn vcn vbt fantrace_bias
+XBIAS vdd 0 vbp vbn vcn vbt vdd enb fantrace_bias
 
 Cw_vbp vbp 0 150f
 Cw_vbn vbn 0 150f
 Cw_vcn vcn 0 150f
 Cw_vbt vbt 0 150f
+Cw_enb enb 0 150f
 Cw_out1 out1 0 100f
 Cw_out2 out2 0 100f
 

@@ -31,7 +31,7 @@ Cload out 0 20p
 Vtrim6 trim6 0 {vdd * trim_msb}
 Vtrim_low trim_low 0 {vdd * trim_low}
 
-Xdut vdd 0 inp inn ref out trim6 trim_low trim_low trim_low trim_low trim_low trim_low fantrace
+Xdut vdd 0 inp inn ref out trim6 trim_low trim_low trim_low trim_low trim_low trim_low vdd fantrace
 
 .control
 set num_threads=1

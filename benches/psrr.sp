@@ -24,7 +24,7 @@ Cload out 0 20p
 
 * MACRO AT MID-CODE
 * The trim pins hang on the supply node, so they carry the supply ripple as the chip's own pins would.
-Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 fantrace
+Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 vdd fantrace
 
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ Rref refdrive ref 10
 Cload out 0 20p
 
 * MACRO AT MID-CODE
-Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 fantrace
+Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 vdd fantrace
 
 .control
 set num_threads=1

@@ -41,7 +41,7 @@ cload out 0 20p
 {device}
 """
 
-TRANSISTORS = "xdut vdd 0 inp inn ref out {trim} fantrace"
+TRANSISTORS = "xdut vdd 0 inp inn ref out {trim} vdd fantrace"
 MODEL = "nfantrace vdd 0 inp inn ref out {trim} " + CARD_NAME
 TRIM_NETS = "trim6 trim5 trim4 trim3 trim2 trim1 trim0"
 

@@ -1,21 +1,22 @@
-.subckt fantrace VDD VSS INP INN REF OUT TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt fantrace VDD VSS INP INN REF OUT TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN
 
 * INPUT STAGE
-XA1 VDD VSS INP fb1 out1 vbp vbn vcn vbt TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 fantrace_opamp
-XA2 VDD VSS INN fb2 out2 vbp vbn vcn vbt VDD VSS VSS VSS VSS VSS VSS fantrace_opamp ; mid-code 64
+XA1 VDD VSS INP fb1 out1 vbp vbn vcn vbt TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN enb fantrace_opamp
+XA2 VDD VSS INN fb2 out2 vbp vbn vcn vbt VDD VSS VSS VSS VSS VSS VSS EN enb fantrace_opamp ; mid-code 64
 
 * DIFFERENCE STAGE
-XA3 VDD VSS pa na OUT vbp vbn vcn vbt VDD VSS VSS VSS VSS VSS VSS fantrace_opamp ; mid-code 64
+XA3 VDD VSS pa na OUT vbp vbn vcn vbt VDD VSS VSS VSS VSS VSS VSS EN enb fantrace_opamp ; mid-code 64
 XGAIN out1 out2 fb1 fb2 pa na REF OUT VSS fantrace_gain
 
 * BIAS
-XBIAS VDD VSS vbp vbn vcn vbt fantrace_bias
+XBIAS VDD VSS vbp vbn vcn vbt EN enb fantrace_bias
 
 * WIRE LOADS
 Cw_vbp vbp VSS 150f ; wire estimate, goes when drawn
 Cw_vbn vbn VSS 150f ; wire estimate, goes when drawn
 Cw_vcn vcn VSS 150f ; wire estimate, goes when drawn
 Cw_vbt vbt VSS 150f ; wire estimate, goes when drawn
+Cw_enb enb VSS 150f ; wire estimate, goes when drawn
 Cw_out1 out1 VSS 100f ; wire estimate, goes when drawn
 Cw_out2 out2 VSS 100f ; wire estimate, goes when drawn
 

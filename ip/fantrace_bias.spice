@@ -1,4 +1,4 @@
-.subckt fantrace_bias VDD VSS VBP VBN VCN VBT
+.subckt fantrace_bias VDD VSS VBP VBN VCN VBT EN ENB
 
 * CORE
 Xmirror_diode VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ I_B reference for VBP
@@ -37,7 +37,7 @@ Xdegen_3 degen_2 VSS VSS sky130_fd_pr__res_high_po_1p41 l=41
 * Xvbt_precharge lifts VBT while kick is high, because I_T alone takes over 20 us to
 * charge the DAC gates.
 Xstart VBP kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, 4 uA peak at tt
-Xkick_pull kick VCN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, since it still conducts once running
+Xkick_pull kick VCN kick_supply VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, since it still conducts once running
 Xkick_sense kick ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks far more than Xkick_pull passes
 Xvbt_precharge VDD kick VBT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a few uA while kick is high
 
@@ -161,5 +161,22 @@ Xvbt_ref_45 VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2
 Xvbt_ref_46 VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xvbt_ref_47 VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xvbt_ref_48 VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* POWER-DOWN
+* With EN low the four lines are parked off and the core rests at zero current.
+* VCN at VSS turns Xkick_pull fully on, so its source is opened and kick is clamped,
+* or the kick would fight the parks with tens of uA. VCN stays parked low, so the kick
+* fires on the next rising EN as it does on a supply ramp.
+Xen_invert_p ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xen_invert_n ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, for leakage with EN low
+Xkick_enable kick_supply ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xkick_clamp kick ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xpark_vbp VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpark_vbn VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpark_vcn VCN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpark_vbt VBT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the DAC gates, tens of pF
+* With its feed off, the CTAT loop can hold a leakage-fed state with tenths of uA in
+* its string. Grounding ctat_drain turns Xctat_follow off.
+Xpark_ctat ctat_drain ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends fantrace_bias

@@ -1,7 +1,7 @@
 .include fantrace_trimdac.spice
 
 * INP non-inverting, INN inverting (gate of M1), as a DC sweep shows
-.subckt fantrace_opamp VDD VSS INP INN OUT VBP VBN VCN VBT T6 T5 T4 T3 T2 T1 T0
+.subckt fantrace_opamp VDD VSS INP INN OUT VBP VBN VCN VBT T6 T5 T4 T3 T2 T1 T0 EN ENB
 
 * TAIL
 XM7 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 10 uA, four reference fingers
@@ -64,6 +64,11 @@ XM12 S12 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 XM13 GS INP S12 S12 sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=14.5 as=14.5 pd=100.58 ps=100.58 ; Vsg a little above the pair's
 XM14 GS GS S14 VSS sky130_fd_pr__nfet_01v8 w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; one sink unit
 XM14_low S14 GS VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58
+
+* POWER-DOWN
+* With EN low the driver is held off, so OUT floats and the gain network rests at REF.
+Xpark_y2 Y2 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, its leakage lands on the gain node
+Xpark_gs GS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sinks start from off on every wake
 
 * TRIM DAC
 Xdac VDD VSS X1 X2 VBT T6 T5 T4 T3 T2 T1 T0 fantrace_trimdac
