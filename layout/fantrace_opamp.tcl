@@ -1081,6 +1081,59 @@ foreach netname {Y1 Y2 OUT} {
     vline m3 $x_track($netname) $bus_b($netname) $bus_d($netname)
 }
 
+# POWER-DOWN SWITCHES
+# park_y2 stands right of M8 in the row's VDD well with its ring top under the rail, and
+# park_gs right of the last sink dummy with its ring bottom on the VSS rail.
+set w_park 0.42
+set l_park 1
+set x_park_y2 [expr {[right M8] + $gap + [halfw pfet_01v8 $w_park $l_park 1]}]
+set y_park_y2 [expr {$y_ring5 - ($w_park / 2.0 + 0.32 + 0.51)}]
+mos park_y2 pfet_01v8 $x_park_y2 $y_park_y2 $w_park $l_park 1 viagt 100
+rect nwell [right M8] [bottom park_y2] [left park_y2] [top park_y2]
+set x_park_gs [expr {[right DS8] + $gap + [halfw nfet_01v8 $w_park $l_park 1]}]
+set y_park_gs [expr {$rail + $w_park / 2.0 + 0.275 + 0.51 - 0.115}]
+mos park_gs nfet_01v8 $x_park_gs $y_park_gs $w_park $l_park 1 viagb 100
+
+# park_y2 drain to the M8 gate line, source to the VDD rail
+set x [col park_y2 0]
+v1 $x $y_park_y2
+rect m2 [expr {$x - 0.19}] [expr {$y_m8_gate - $gate_h / 2}] [expr {$x + 0.19}] $y_park_y2
+rect m2 [finger M8 [expr {[param M8 nf] - 1}]] [expr {$y_m8_gate - $gate_h / 2}] [expr {$x + 0.19}] [expr {$y_m8_gate + $gate_h / 2}]
+set x [col park_y2 1]
+v1 $x $y_park_y2
+rect m2 [expr {$x - 0.19}] $y_park_y2 [expr {$x + 0.19}] $y_rail_top
+
+# park_gs source to the VSS rail, drain up to channel A
+set x [col park_gs 0]
+v1 $x $y_park_gs
+rect m2 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] $y_park_gs
+set x [col park_gs 1]
+v1 $x $y_park_gs
+rect m2 [expr {$x - 0.19}] $y_park_gs [expr {$x + 0.19}] $bus_a(GS)
+hline m2 $bus_a(GS) $x_track(GS) $x
+
+# GATE VIAS
+# They are drawn with v1 rather than barvia, whose via on an nfet of this width falls half
+# a grid step off centre and is rounded too small to get a cut.
+set y_gate_y2 [expr {$y_park_y2 - 0.525}]
+set y_gate_gs [expr {$y_park_gs + 0.485}]
+v1 $x_park_y2 $y_gate_y2
+v1 $x_park_gs $y_gate_gs
+
+# EN under row 5 from the left edge
+set y_en [expr {[bottom M8] - $gap - 0.25}]
+vline m2 $x_park_y2 $y_en $y_gate_y2
+hline m2 $y_en $edge_x $x_park_y2
+
+# ENB in m3 along the VSS rail, in m2 at the left edge
+set y_enb [expr {$rail + 0.6}]
+set x_enb [expr {$x_vss + 1.0}]
+rect m2 [expr {$x_park_gs - 0.19}] $y_enb [expr {$x_park_gs + 0.19}] $y_gate_gs
+v2 $x_park_gs $y_enb
+hline m3 $y_enb $x_enb $x_park_gs
+v2 $x_enb $y_enb
+hline m2 $y_enb $edge_x $x_enb
+
 # COMPENSATION
 # One generator call draws the 3 x 3 array and joins the plates of each column. The columns
 # are joined here in m4, the top plates (OUT) above the array and the bottom plates (X2) below.
@@ -1131,6 +1184,8 @@ pin INN m2 [expr {$edge_x + 0.2}] $y_gate(a,INN)
 pin VBP m2 [expr {$edge_x + 0.2}] $bus_d(VBP)
 pin VCN m2 [expr {$edge_x + 0.2}] $bus_b(VCN)
 pin VBN m2 [expr {$edge_x + 0.2}] $bus_b(VBN)
+pin EN m2 [expr {$edge_x + 0.2}] $y_en
+pin ENB m2 [expr {$edge_x + 0.2}] $y_enb
 pin OUT m3 $x_track(OUT) [expr {($bus_b(OUT) + $bus_d(OUT)) / 2.0}]
 foreach netname {GS X1 X2 Y1 Y2} {
     pin $netname m3 $x_track($netname) [expr {($bus_b(OUT) + $bus_c(X1)) / 2.0}]
@@ -1150,6 +1205,15 @@ v2 $x_vss [expr {$y_dac + ($y1 + $y2) / 2.0}]
 lassign [dict get $dac_pins VDD] layer x1 y1 x2 y2
 rect m2 [expr {$x_vdd - 0.25}] [expr {$y_dac + $y2 - 1.0}] [expr {$x_dac + $x1 + 0.5}] [expr {$y_dac + $y2}]
 v2 $x_vdd [expr {$y_dac + $y2 - 0.5}]
+
+# PORTS
+# Numbered in the schematic's order, which a LEF written from this layout keeps
+set number 1
+foreach netname {VDD VSS INP INN OUT VBP VBN VCN VBT T6 T5 T4 T3 T2 T1 T0 EN ENB} {
+    findlabel $netname
+    port make $number
+    incr number
+}
 
 # OUTPUT
 select top cell
