@@ -2,7 +2,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all trim test check model layout plots crossings records clean
+.PHONY: all trim test check model layout plots crossings modes records clean
 
 all: check
 
@@ -62,11 +62,16 @@ plots: $(VENV)/ready build/fantrace.osdi build/fantrace_opamp.gds
 	pip install --quiet --no-cache-dir -r requirements-plots.txt
 	signoff sim signoff/fantrace.toml curves --corner tt
 	signoff sim signoff/fantrace.toml model --corner tt
+	signoff sim signoff/fantrace.toml wake --corner tt
 	python3 doc/plots.py
 
 # CROSSINGS OF THE RANGES, OUTSIDE CI
 crossings: $(VENV)/ready build/fantrace_opamp.gds
 	python3 -m fantrace.crossings
+
+# MODE CHANGES, OUTSIDE CI
+modes: $(VENV)/ready build/fantrace_opamp.gds
+	python3 -m fantrace.modes
 
 # LONG RECORDS ON THE MODEL, OUTSIDE CI
 # The card comes from the model bench at tt, on the extracted op amp.

@@ -9,6 +9,7 @@ from matplotlib import pyplot  # noqa: E402
 
 RUN = "build/signoff/fantrace.sim.curves/spec/curves/tt"
 MODEL_RUN = "build/signoff/fantrace.sim.model/spec/model/tt"
+WAKE_RUN = "build/signoff/fantrace.sim.wake/spec/wake/tt"
 OUTPUT = "doc"
 NOTE = "extracted op amp and fitted model, tt"
 
@@ -61,6 +62,32 @@ def noise_density():
     save(figure, axes, "Input-referred noise, code 64", "noise.png")
 
 
+def wake_up():
+    time, enable, output = read(WAKE_RUN, "wake.dat", 3)
+    high = enable > enable.max() / 2
+    parked = np.argmax((time > 50e-6) & ~high)
+    rise = time[parked + np.argmax(high[parked:])]
+    shown = (time > rise - 20e-6) & (time < rise + 80e-6)
+    microseconds = (time[shown] - rise) * 1e6
+    settled = output[-1]
+
+    figure, (whole, zoom) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 4.4), dpi=100)
+    whole.plot(microseconds, output[shown], label="OUT - REF")
+    whole.set_ylabel("mV")
+    zoom.plot(microseconds, output[shown], label="OUT - REF")
+    zoom.axhspan(settled - 1.5, settled + 1.5, alpha=0.15, label="1.5 mV about the settled value")
+    zoom.set_ylim(settled - 10, settled + 10)
+    zoom.set_ylabel("mV")
+    zoom.set_xlabel("time from EN rising (us)")
+    whole.set_title("Wake-up after 200 us powered down, inputs shorted, code 64, tt", fontsize=9)
+    for axes in (whole, zoom):
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUTPUT, "wake.png"))
+
+
 if __name__ == "__main__":
     frequency_response()
     noise_density()
+    wake_up()

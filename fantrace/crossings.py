@@ -18,7 +18,7 @@ BENCHES = (
     "startup",                                          # bias
     "dac", "headroom", "loop_input", "loop_output",     # op amp with its trim DAC
     "psrr", "cmrr", "signal",                           # gain network
-    "idle", "noise",                                    # whole macro
+    "idle", "noise", "idle_off",                        # whole macro
 )
 
 ROW = re.compile(r"row (\S+), ([^:]+): (.*)")
@@ -53,12 +53,12 @@ def limit(row):
 
 
 # ONE BENCH AT ONE CORNER
-def simulate(corner, bench):
+def simulate(corner, bench, config=CONFIG, build=BUILD):
     name = corner["name"]
     # Pin temperature and supply to the corner's own, because a row's own temp and vdd
     # would otherwise move the run off the crossing (tail_headroom_cold_low).
-    command = ["signoff", "sim", "-j", "1", "--out", str(BUILD / name / bench),
-               CONFIG, bench, "--corner", name, "--samples", "0",
+    command = ["signoff", "sim", "-j", "1", "--out", str(build / name / bench),
+               config, bench, "--corner", name, "--samples", "0",
                "--at", f"temp={corner['temp']:g}", "--at", f"vdd={corner['vdd']:g}"]
     start = time.monotonic()
     try:
@@ -67,7 +67,7 @@ def simulate(corner, bench):
         result = subprocess.CompletedProcess(command, 127, "", f"{error}\n")
     seconds = time.monotonic() - start
 
-    log = BUILD / "logs" / f"{name}.{bench}.log"
+    log = build / "logs" / f"{name}.{bench}.log"
     log.write_text(f"$ {' '.join(command)}\n{result.stdout}{result.stderr}"
                    f"exit {result.returncode} after {seconds:.0f} s\n")
     print(f"{name} {bench}: exit {result.returncode}, {seconds:.0f} s", flush=True)
@@ -152,16 +152,21 @@ def broken(case, detail):
 
 
 # RECORD
-def write(corners, found, cases, minutes):
-    netlists = {}
-    for cells in sorted(BUILD.glob("*/*/spec/*/*/cells.spice")):
+def netlists(build):
+    """Which cells the runs under build simulated extracted and which as schematics."""
+    found = {}
+    for cells in sorted(build.glob("*/*/spec/*/*/cells.spice")):
         for line in cells.read_text().splitlines():
             match = CELL.match(line)
             if match:
                 kind = "extracted" if match.group(2) else "schematic"
-                netlists.setdefault(kind, set()).add(match.group(1))
-    on = "; ".join(f"{kind}: {', '.join(sorted(names))}"
-                   for kind, names in sorted(netlists.items())) or "no netlist found"
+                found.setdefault(kind, set()).add(match.group(1))
+    return "; ".join(f"{kind}: {', '.join(sorted(names))}"
+                     for kind, names in sorted(found.items())) or "no netlist found"
+
+
+def write(corners, found, cases, minutes):
+    on = netlists(BUILD)
     today = datetime.date.today().isoformat()
 
     lines = [
