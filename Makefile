@@ -39,7 +39,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 PYTHON_EXE ?= python3
 
 # Magic in batch mode exits 0 after a Tcl error, so the old layout is removed first and the log is read.
-build/fantrace_opamp.gds: layout/fantrace_opamp.tcl
+build/fantrace_opamp.gds: layout/fantrace_opamp.tcl layout/primitives.tcl
 	mkdir -p build
 	rm -f $@
 	$(MAGIC) layout/fantrace_opamp.tcl > build/fantrace_opamp.magic.log 2>&1 || { tail -20 build/fantrace_opamp.magic.log; exit 1; }
@@ -49,10 +49,21 @@ build/fantrace_opamp.gds: layout/fantrace_opamp.tcl
 doc/layout.png: build/fantrace_opamp.gds doc/layout_picture.py
 	$(PYTHON_EXE) doc/layout_picture.py $< $@
 
-layout: build/fantrace_opamp.gds doc/layout.png
+# LAYOUT OF THE BIAS
+build/fantrace_bias.gds: layout/fantrace_bias.tcl layout/primitives.tcl
+	mkdir -p build
+	rm -f $@
+	$(MAGIC) layout/fantrace_bias.tcl > build/fantrace_bias.magic.log 2>&1 || { tail -20 build/fantrace_bias.magic.log; exit 1; }
+	! grep -n "^Error" build/fantrace_bias.magic.log
+	test -s $@
+
+doc/bias_layout.png: build/fantrace_bias.gds doc/layout_picture.py
+	$(PYTHON_EXE) doc/layout_picture.py $< $@
+
+layout: build/fantrace_opamp.gds build/fantrace_bias.gds doc/layout.png doc/bias_layout.png
 
 # TESTS THEN SIGN-OFF
-check: test build/ip/fantrace_trimdac.spice build/fantrace_opamp.gds build/fantrace.osdi
+check: test build/ip/fantrace_trimdac.spice build/fantrace_opamp.gds build/fantrace_bias.gds build/fantrace.osdi
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -18,6 +18,18 @@ SWEEP = (1.0, 20e6)
 FIT_BAND = (1.0, 1e6)
 CARD_NAME = "fantrace_fit"
 
+# POWER-DOWN AND WAKE-UP
+# The current with EN low is read over the idle_off bench's window, 700 to 900 us after EN falls.
+EN_FALL = 100e-6
+EN_RISE = 1000e-6
+STOP = 1200e-6
+OFF_WINDOW = (800e-6, 1000e-6)
+WAKE_BAND = 1.5e-3
+SETTLE_WINDOW = 100e-6
+SETTLE_DRIFT = 0.15e-3
+OFF_AGREEMENT = (0.05, 5e-9)      # halves of the window, relative or absolute
+NETWORK_CURRENT = 1e-6
+
 BENCH = """
 .options sparse
 
@@ -41,8 +53,8 @@ cload out 0 20p
 {device}
 """
 
-TRANSISTORS = "xdut vdd 0 inp inn ref out {trim} vdd fantrace"
-MODEL = "nfantrace vdd 0 inp inn ref out {trim} " + CARD_NAME
+TRANSISTORS = "xdut vdd 0 inp inn ref out {trim} {enable} fantrace"
+MODEL = "nfantrace vdd 0 inp inn ref out {trim} {enable} " + CARD_NAME
 TRIM_NETS = "trim6 trim5 trim4 trim3 trim2 trim1 trim0"
 
 # At mid-code the trim pins hang on the rails, so TRIM6 carries the supply ripple as the chip's pin would.
@@ -103,6 +115,88 @@ quit 0
 """
 
 
+ENABLE_BENCH = """
+* SUPPLY
+vsupply vdd 0 pwl(0 0 10u {{vdd}})
+
+* ENABLE
+* From the chip's core through 1 kOhm: high with the supply, low from {fall:g} to {rise:g} us
+ven endrive 0 pwl(0 0 10u {{vdd}} {fall:g}u {{vdd}} {fall_end:g}u 0 {rise:g}u 0 {rise_end:g}u {{vdd}})
+ren endrive en 1k
+
+* ELECTRODES, INPUTS SHORTED AT THE BODY
+vbody bodydrive 0 {{vcm}}
+xelectrode_body bodydrive body electrode
+vcell_inp cellp body 0
+xelectrode_inp cellp inp electrode
+vcell_inn celln body 0
+xelectrode_inn celln inn electrode
+
+* REFERENCE AND LOAD
+vreference refdrive 0 {{vref}}
+rreference refdrive ref 10
+cload out 0 20p
+
+{pins}
+{device}
+"""
+EDGES = {"fall": EN_FALL * 1e6, "fall_end": EN_FALL * 1e6 + 0.01,
+         "rise": EN_RISE * 1e6, "rise_end": EN_RISE * 1e6 + 0.01}
+
+# The gain network alone, with the op amp outputs open, is the path from OUT to REF while powered down.
+NETWORK = """
+* GAIN NETWORK ALONE, OP AMP OUTPUTS OPEN
+xnetwork open_out1 open_out2 open_fb1 open_fb2 open_pa open_na 0 network_out 0 fantrace_gain
+inetwork 0 network_out dc {current:g}
+"""
+
+TRANSISTOR_READINGS = """* BIAS CHECK
+let index = vector(length(time))
+let last = length(time) - 1
+let running = vecmax((time lt {fall:g}) * index)
+let parked = vecmax((time lt {rise:g}) * index)
+let headroom_running = v(vdd)[running] - v(xdut.vbp)[running]
+let level_running = v(xdut.vbn)[running]
+let headroom_parked = v(vdd)[parked] - v(xdut.vbp)[parked]
+let level_parked = abs(v(xdut.vbn)[parked])
+let headroom_woken = v(vdd)[last] - v(xdut.vbp)[last]
+let level_woken = v(xdut.vbn)[last]
+if headroom_running < 0.3 or level_running < 0.3
+  echo bias did not start
+  quit 1
+end
+if headroom_parked > 0.01 or level_parked > 0.01
+  echo a bias line is not parked
+  quit 1
+end
+if headroom_woken < 0.3 or level_woken < 0.3
+  echo bias did not restart
+  quit 1
+end
+
+* NETWORK
+let off_resistance = v(network_out)[last] / {current:g}
+echo result off_resistance $&off_resistance"""
+
+# Gear, because trapezoidal steps ring on the floating nodes of the parked macro. The table
+# keeps 15 digits, since steps of well under a picosecond at a millisecond would tie at ten.
+ENABLE_RUN = """.control
+option method=gear
+save {saves}
+tran 0.1u {stop:g} 0 0.5u
+{check}
+let out = v(out) - v(ref)
+let idd = -i(vsupply)
+let reference = v(ref)
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata {stem}.txt out idd reference
+quit 0
+.endc
+"""
+
+
 def pins(code):
     lines = ["* TRIM PINS"]
     for bit in reversed(range(search.BITS)):
@@ -133,7 +227,8 @@ class Bench:
         self.header, self.netlist, self.top, self.electrode = files
         self.folder, self.vdd = folder, vdd
 
-    def deck(self, title, device, control, temp=None, card=None, trim=TRIM_NETS):
+    def deck(self, title, device, control, temp=None, card=None, trim=TRIM_NETS, template=BENCH,
+             enable="vdd"):
         lines = [title, f".include {self.header}"]
         if temp is not None:
             lines.append(f".temp {temp:g}")
@@ -143,7 +238,7 @@ class Bench:
             lines.append(f".include {card}")
         lines.append(f".include {self.electrode}")
         sources = pins(search.MID_CODE) if trim == TRIM_NETS else ""
-        body = BENCH.format(pins=sources, device=device.format(trim=trim))
+        body = template.format(pins=sources, device=device.format(trim=trim, enable=enable), **EDGES)
         return "\n".join(lines) + "\n" + body + control + ".end\n"
 
     def responses(self, kind, card=None):
@@ -164,6 +259,26 @@ class Bench:
         tables["noise"] = (table["frequency"], table["inoise_spectrum"])
         return values, tables
 
+    def wake(self, kind, card=None):
+        """Wake-up and power-down figures from one transient with EN low, then high."""
+        stem = f"{kind}_wake"
+        if kind == "transistors":
+            device, names = TRANSISTORS, ("off_resistance",)
+            saves = "v(out) v(ref) i(vsupply) v(vdd) v(xdut.vbp) v(xdut.vbn) v(network_out)"
+            check = TRANSISTOR_READINGS.format(fall=EN_FALL, rise=EN_RISE, current=NETWORK_CURRENT)
+            template = ENABLE_BENCH + NETWORK.format(current=NETWORK_CURRENT)
+        else:
+            device, names, saves, check, template = MODEL, (), "v(out) v(ref) i(vsupply)", "", ENABLE_BENCH
+        control = ENABLE_RUN.format(saves=saves, stop=STOP, check=check, stem=stem)
+        values = run(self.deck(f"fantrace {kind} wake-up", device, control, card=card,
+                               trim=MID_CODE_ON_RAILS, template=template, enable="en"),
+                     self.folder, stem, names)
+        table = read_table(os.path.join(self.folder, f"{stem}.txt"), "time", ("out", "idd", "reference"),
+                           rows=10)
+        figures = wake_figures(table)
+        figures.update(values)
+        return figures
+
     def offsets(self, kind, temp, codes, card=None):
         device, check = (TRANSISTORS, BIAS_CHECK) if kind == "transistors" else (MODEL, "")
         stem = f"{kind}_offsets_{temp:g}C".replace("-", "m")
@@ -179,6 +294,34 @@ def offset_codes(temp):
     if temp == TREF:
         return sorted(set(modelfit.bit_codes() + [full]))
     return [0, search.MID_CODE, full]
+
+
+def wake_figures(table):
+    """Wake-up, power-down current and output swing from the table of one EN transient."""
+    time, out = table["time"], table["out"]
+    reference = float(np.interp(EN_RISE, time, table["reference"]))
+    return {
+        "wake": modelfit.wake_time(time, out, EN_RISE, WAKE_BAND, SETTLE_WINDOW, SETTLE_DRIFT),
+        "idd_off": modelfit.settled_mean(time, table["idd"], *OFF_WINDOW, *OFF_AGREEMENT),
+        "swing": reference + float(out[-1]),
+    }
+
+
+def fit_power_down(wake):
+    """Model parameters of EN from the transistors' wake-up figures, with the dead time they give."""
+    # the model's OUT rises from VSS, so the band is a fraction of REF plus the settled output
+    enable = modelfit.fit_enable(wake["wake"], WAKE_BAND / wake["swing"])
+    parameters = {"supply_leakage": wake["idd_off"],
+                  "enable_pole1": enable["pole"], "enable_pole2": enable["pole"],
+                  "enable_threshold": enable["threshold"], "enable_width": enable["width"],
+                  "off_resistance": wake["off_resistance"]}
+    return parameters, enable["dead"]
+
+
+def wake_error_pct(model, transistors):
+    if transistors <= 0:
+        raise FitError(f"the transistors' wake-up reads {transistors * 1e6:.3f} us")
+    return abs(model - transistors) / transistors * 100
 
 
 def fit(values, tables, offsets, vdd):
@@ -241,9 +384,14 @@ def main():
         offsets = {t: bench.offsets("transistors", t, offset_codes(t)) for t in OFFSET_TEMPS}
         print(f"transistors: |A| {values['dm_gain']:.4f} and |H| {values['vdd_gain']:.4g} "
               f"at {PSRR_FREQUENCY:g} Hz, idd {values['idd'] * 1e6:.2f} uA", flush=True)
+        wake = bench.wake("transistors")
+        print(f"transistors: wake-up {wake['wake'] * 1e6:.3f} us, idd {wake['idd_off'] * 1e9:.4g} nA "
+              f"with EN low, network {wake['off_resistance'] / 1e3:.1f} kOhm", flush=True)
 
         # FIT
         parameters, errors = fit(values, tables, offsets, vdd)
+        power_down, dead = fit_power_down(wake)
+        parameters.update(power_down)
         card = os.path.join(folder, "fantrace_model.spice")
         with open(card, "w") as handle:
             handle.write(f"* generated by python3 -m fantrace.model, fitted to the macro at corner "
@@ -251,10 +399,13 @@ def main():
             handle.write(modelfit.card(CARD_NAME, parameters))
         print(f"fit: rms relative error {errors['gain'] * 100:.2f}% on A, "
               f"{errors['supply'] * 100:.2f}% on H; card {card}", flush=True)
+        print(f"fit: EN poles at {parameters['enable_pole1'] / 1e3:.2f} kHz, dead time {dead * 1e6:.3f} us",
+              flush=True)
 
         # MODEL
         model_values, model_tables = bench.responses("model", card)
         model_offsets = {t: bench.offsets("model", t, offset_codes(t), card) for t in OFFSET_TEMPS}
+        model_wake = bench.wake("model", card)
     except (trim.TrimError, SimulationError, FitError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -265,6 +416,7 @@ def main():
         offset_error = largest_error(model_offsets, offsets)
         transistor_noise = modelfit.band_rms(*tables["noise"], *NOISE_BAND)
         model_noise = modelfit.band_rms(*model_tables["noise"], *NOISE_BAND)
+        wake_error = wake_error_pct(model_wake["wake"], wake["wake"])
     except FitError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -279,6 +431,11 @@ def main():
     print(f"model_offset_error_uv = {offset_error * 1e6:.2f}")
     print(f"fit_error_gain_pct = {errors['gain'] * 100:.3f}")
     print(f"fit_error_supply_pct = {errors['supply'] * 100:.3f}")
+    print(f"transistor_wake_us = {wake['wake'] * 1e6:.3f}")
+    print(f"model_wake_us = {model_wake['wake'] * 1e6:.3f}")
+    print(f"wake_error_pct = {wake_error:.2f}")
+    print(f"transistor_idd_off_ua = {wake['idd_off'] * 1e6:.4g}")
+    print(f"model_idd_off_ua = {model_wake['idd_off'] * 1e6:.4g}")
     return 0
 
 

@@ -2,7 +2,7 @@ import itertools
 import math
 
 import numpy as np
-from scipy.optimize import least_squares, minimize_scalar
+from scipy.optimize import brentq, least_squares, minimize_scalar
 
 from fantrace import search
 
@@ -198,6 +198,121 @@ def model_offset(terms, code, temp, tref):
     code_sum = sum(weight for bit, weight in enumerate(terms["weights"]) if code >> bit & 1)
     return (terms["offset_mid"] + terms["offset_drift"] * dt + terms["offset_bow"] * dt * dt
             + (code_sum - terms["weights"][-1]) * (1 + terms["step_tc"] * dt + terms["step_bow"] * dt * dt))
+
+
+# POWER-DOWN AND WAKE-UP
+def _crossing(time, value, index, level):
+    """Time at which value passes level between points index and index + 1, linearly."""
+    first, second = value[index] - level, value[index + 1] - level
+    if first == second:
+        return float(time[index + 1])
+    return float(time[index] + (time[index + 1] - time[index]) * first / (first - second))
+
+
+def _after(time, value, start):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise FitError("time and waveform differ in shape")
+    if not np.all(np.isfinite(value)):
+        raise FitError("the waveform has a non-finite point")
+    if np.count_nonzero(time > start) < 2:
+        raise FitError(f"the waveform ends before {start * 1e6:g} us")
+    return time, value
+
+
+def wake_time(time, value, start, band, window, drift):
+    """Time from start to the last exit of value from +-band about its final value.
+
+    A value that moves by more than drift over the last window has not settled, and a value
+    that never leaves the band reads 0.
+    """
+    time, value = _after(time, value, start)
+    final = value[-1]
+    before = np.flatnonzero(time <= time[-1] - window)
+    if not len(before) or time[before[-1]] < start:
+        raise FitError(f"the waveform is shorter than {window * 1e6:g} us after {start * 1e6:g} us")
+    if abs(value[before[-1]] - final) > drift:
+        raise FitError(f"the output still moves by {abs(value[before[-1]] - final) * 1e3:.3f} mV "
+                       f"over the last {window * 1e6:g} us")
+    distance = np.abs(value - final) - band
+    outside = np.flatnonzero((time >= start) & (distance > 0))
+    if not len(outside):
+        return 0.0
+    return _crossing(time, distance, outside[-1], 0.0) - start
+
+
+def window_mean(time, value, low, high):
+    """Time average of value from low to high, trapezoidal, interpolated at both ends."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise FitError("time and waveform differ in shape")
+    if not high > low or time[0] > low or time[-1] < high:
+        raise FitError(f"the waveform does not cover {low * 1e6:g} to {high * 1e6:g} us")
+    inside = (time > low) & (time < high)
+    if not np.all(np.isfinite(value)):
+        raise FitError("the waveform has a non-finite point")
+    grid = np.concatenate([[low], time[inside], [high]])
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (high - low))
+
+
+def settled_mean(time, value, low, high, relative, absolute):
+    """Mean over the second half of low to high, which must agree with the first half
+    within relative of itself or within absolute, whichever is larger."""
+    middle = (low + high) / 2
+    first = window_mean(time, value, low, middle)
+    second = window_mean(time, value, middle, high)
+    if abs(second - first) > max(relative * abs(second), absolute):
+        raise FitError(f"the mean moves from {first:.4g} to {second:.4g} between the halves "
+                       f"of {low * 1e6:g} to {high * 1e6:g} us")
+    return second
+
+
+def enable_state(time, pole):
+    """The model's enable state after EN rises from a long power-down, two equal poles in Hz."""
+    scaled = 2 * math.pi * pole * np.asarray(time, dtype=float)
+    return 1 - (1 + scaled) * np.exp(-scaled)
+
+
+def enable_factor(state, threshold, width):
+    """The model's enable factor, as model/fantrace.va writes it."""
+    low = math.tanh(-threshold / width)
+    high = math.tanh((1 - threshold) / width)
+    return (np.tanh((np.asarray(state, dtype=float) - threshold) / width) - low) / (high - low)
+
+
+# The threshold and width are held, which puts the factor's half-way point at 0.69 of the
+# wake-up time. A1's output returns at 0.66 to 0.71 of it at the three corners.
+ENABLE_THRESHOLD = 0.5
+ENABLE_WIDTH = 0.063
+
+
+def _state_time(state):
+    """Time in units of 1 / (2 pi pole) at which the enable state reaches state."""
+    return brentq(lambda scaled: 1 - (1 + scaled) * math.exp(-scaled) - state, 0.0, 100.0, xtol=1e-14)
+
+
+def fit_enable(wake, band, threshold=ENABLE_THRESHOLD, width=ENABLE_WIDTH):
+    """Poles of the enable state from the macro's wake-up time.
+
+    OUT leaves the band for the last time when the enable factor reaches 1 - band, band being
+    the band's fraction of the output's swing from VSS. Returns the pole in Hz (both alike),
+    the threshold and width as held, and the dead time, where the factor is one half.
+    """
+    if not wake > 0:
+        raise FitError(f"wake-up of {wake * 1e6:g} us is not positive")
+    if not 0 < band < 0.5:
+        raise FitError(f"band of {band:g} of the swing is out of range")
+
+    def factor(state):
+        return float(enable_factor(state, threshold, width))
+
+    settled = brentq(lambda state: factor(state) - (1 - band), 0.0, 1.0, xtol=1e-15)
+    pole = _state_time(settled) / (2 * math.pi * wake)
+    half = brentq(lambda state: factor(state) - 0.5, 0.0, 1.0, xtol=1e-15)
+    dead = _state_time(half) / (2 * math.pi * pole)
+    return {"pole": pole, "threshold": threshold, "width": width, "dead": dead}
 
 
 # MODEL CARD

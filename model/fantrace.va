@@ -1,12 +1,12 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module fantrace(VDD, VSS, INP, INN, REF, OUT, TRIM6, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
+module fantrace(VDD, VSS, INP, INN, REF, OUT, TRIM6, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, EN);
     inout VDD, VSS, INP, INN, REF, OUT;
-    input TRIM6, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
+    input TRIM6, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, EN;
     electrical VDD, VSS, INP, INN, REF, OUT;
-    electrical TRIM6, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0;
-    electrical noise_in, gain_a, gain_b, supply_a, supply_b;
+    electrical TRIM6, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, EN;
+    electrical noise_in, gain_a, gain_b, supply_a, supply_b, enable_a, enable_b;
 
     // DIFFERENTIAL GAIN
     parameter real gain = 10.0;
@@ -42,9 +42,20 @@ module fantrace(VDD, VSS, INP, INN, REF, OUT, TRIM6, TRIM5, TRIM4, TRIM3, TRIM2,
     parameter real noise_exponent = 1.0 from (0:3);            // density kf/f^exponent
 
     // SUPPLY CURRENT
-    parameter real supply_current = 126e-6;                    // A
+    parameter real supply_current = 126e-6;                    // A, running
+    parameter real supply_leakage = 1e-9;                      // A, powered down
+
+    // POWER-DOWN
+    parameter real enable_logic_width = 0.01 from (0:inf);     // V, EN's input transition
+    parameter real enable_pole1 = 30e3 from (0:inf);           // Hz
+    parameter real enable_pole2 = 30e3 from (0:inf);           // Hz
+    parameter real enable_threshold = 0.5 from (0:1);          // of the state's swing
+    parameter real enable_width = 0.063 from (0:inf);          // of the state's swing
+    parameter real off_resistance = 425e3 from (0:inf);        // Ohm, OUT to REF while off
+    parameter real output_resistance = 1.0 from (0:inf);       // Ohm
 
     real threshold, code_sum, dt, vos;
+    real enable_level, enable_low, enable_high, enable;
 
     analog begin
         // TRIM CODE
@@ -84,8 +95,31 @@ module fantrace(VDD, VSS, INP, INN, REF, OUT, TRIM6, TRIM5, TRIM4, TRIM3, TRIM2,
         I(supply_b) <+ V(supply_b) - V(supply_a) - ddt(V(supply_a)) / (`M_TWO_PI * supply_zero2);
         I(supply_b) <+ ddt(V(supply_b)) / (`M_TWO_PI * supply_pole2);
 
-        // OUTPUT AND SUPPLY
-        V(OUT, REF) <+ V(gain_b) + V(supply_b);
-        I(VDD, VSS) <+ supply_current;
+        // ENABLE STATE
+        // EN's logic level, read against half the supply, through two poles.
+        enable_level = 0.5 * (1.0 + tanh((V(EN, VSS) - threshold) / enable_logic_width));
+        I(enable_a) <+ V(enable_a) - enable_level;
+        I(enable_a) <+ ddt(V(enable_a)) / (`M_TWO_PI * enable_pole1);
+        I(enable_b) <+ V(enable_b) - V(enable_a);
+        I(enable_b) <+ ddt(V(enable_b)) / (`M_TWO_PI * enable_pole2);
+
+        // ENABLE FACTOR
+        // The tanh is scaled to be exactly 0 and 1 at the ends of the state, so the running
+        // gain and the leakage come out as fitted.
+        enable_low = tanh(-enable_threshold / enable_width);
+        enable_high = tanh((1.0 - enable_threshold) / enable_width);
+        enable = (tanh((V(enable_b) - enable_threshold) / enable_width) - enable_low)
+            / (enable_high - enable_low);
+
+        // OUTPUT
+        // Drive and target both scale with the enable factor, so OUT is pulled to VSS while the
+        // factor rises, as the macro's outputs are while its bias starts. Powered down, the
+        // network holds OUT at REF.
+        I(OUT, VSS) <+ enable * (V(OUT, VSS) - enable * (V(REF, VSS) + V(gain_b) + V(supply_b)))
+            / output_resistance;
+        I(OUT, REF) <+ (1.0 - enable) * V(OUT, REF) / off_resistance;
+
+        // SUPPLY
+        I(VDD, VSS) <+ enable * supply_current + supply_leakage;
     end
 endmodule

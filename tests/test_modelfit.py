@@ -3,10 +3,11 @@ import math
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from fantrace import model, modelfit, search
 from fantrace.modelfit import FitError
-from fantrace.ngspice import SimulationError
+from fantrace.ngspice import SimulationError, read_table
 
 FREQUENCY = np.geomspace(1.0, 1e6, 121)
 
@@ -192,3 +193,172 @@ def test_run_without_tables_fails(tmp_path, monkeypatch):
     bench = model.Bench(files, str(tmp_path), 1.8)
     with pytest.raises(SimulationError, match="no such table"):
         bench.responses("transistors")
+
+
+# WAKE-UP AND POWER-DOWN FROM ONE EN TRANSIENT
+WAKE_COLUMNS = ("out", "idd", "reference")
+
+# The case tables are piecewise linear. EN falls at 100 us and rises at 1000 us. OUT leaves
+# 1.5 mV about its final 0.17 mV for the last time on the ramp from -0.1 V at 1012 us, and the
+# supply draws 2.2 nA and then 2.0 nA over the two halves of 800 to 1000 us.
+WAKE = (12 + (0.10017 - 1.5e-3) / 0.10017) * 1e-6
+
+
+def test_wake_figures_of_a_known_transient(cases):
+    figures = model.wake_figures(read_table(str(cases / "model_wake.txt"), "time", WAKE_COLUMNS))
+    assert figures["wake"] == pytest.approx(WAKE, rel=1e-9)
+    assert figures["idd_off"] == pytest.approx(2.0e-9, rel=1e-5)
+    assert figures["swing"] == pytest.approx(0.90017, rel=1e-12)
+
+
+@pytest.mark.parametrize("name, message", [("model_wake_unsettled.txt", "still moves"),
+                                           ("model_wake_drifting.txt", "mean moves")])
+def test_unusable_transient_fails(cases, name, message):
+    table = read_table(str(cases / name), "time", WAKE_COLUMNS)
+    with pytest.raises(FitError, match=message):
+        model.wake_figures(table)
+
+
+def wake_bench(tmp_path, monkeypatch, case, values):
+    def fake(deck, folder, stem, names):
+        if case is not None:
+            (tmp_path / f"{stem}.txt").write_text(case.read_text())
+        return values
+    monkeypatch.setattr(model, "run", fake)
+    files = tuple(str(tmp_path / name) for name in ("header", "netlist", "top", "electrode"))
+    return model.Bench(files, str(tmp_path), 1.8)
+
+
+@pytest.mark.parametrize("kind, values", [("transistors", {"off_resistance": 4.25e5}), ("model", {})])
+def test_wake_run(cases, tmp_path, monkeypatch, kind, values):
+    bench = wake_bench(tmp_path, monkeypatch, cases / "model_wake.txt", values)
+    figures = bench.wake(kind, "card")
+    assert figures["wake"] == pytest.approx(WAKE, rel=1e-9)
+    assert figures.get("off_resistance") == values.get("off_resistance")
+
+
+@pytest.mark.parametrize("name, message", [("model_wake_garbled.txt", "not a number"),
+                                           ("model_wake_no_current.txt", "no column idd"),
+                                           (None, "no such table")])
+def test_bad_wake_run_fails(cases, tmp_path, monkeypatch, name, message):
+    case = cases / name if name else None
+    bench = wake_bench(tmp_path, monkeypatch, case, {"off_resistance": 4.25e5})
+    with pytest.raises(SimulationError, match=message):
+        bench.wake("transistors")
+
+
+# LAST EXIT FROM THE BAND
+TIME = np.arange(3001) * 0.1e-6
+
+
+def excursions(first, second):
+    """Final value 1 mV, with an excursion of first volts from 10 to 19.9 us and of second from 40 to 49.9 us."""
+    value = np.full(TIME.shape, 1e-3)
+    value[100:200] += first
+    value[400:500] += second
+    return value
+
+
+@pytest.mark.parametrize("first, second", [(0.5, -0.01), (-0.01, 0.5), (-0.5, 0.01)])
+def test_last_exit_is_the_later_excursion(first, second):
+    wake = modelfit.wake_time(TIME, excursions(first, second), 5e-6, 1.5e-3, 100e-6, 0.15e-3)
+    assert wake == pytest.approx(TIME[499] + 0.1e-6 * (1 - 1.5e-3 / abs(second)) - 5e-6, rel=1e-9)
+
+
+def test_output_inside_the_band_reads_zero():
+    assert modelfit.wake_time(TIME, excursions(1e-3, -1e-3), 5e-6, 1.5e-3, 100e-6, 0.15e-3) == 0.0
+
+
+def test_waveform_ending_at_the_edge_fails():
+    with pytest.raises(FitError):
+        modelfit.wake_time(TIME, excursions(0.5, 0.01), 300e-6, 1.5e-3, 100e-6, 0.15e-3)
+
+
+def test_window_outside_the_waveform_fails():
+    with pytest.raises(FitError, match="does not cover"):
+        modelfit.window_mean(TIME, excursions(0.5, 0.01), 250e-6, 350e-6)
+
+
+# ENABLE FACTOR AND ITS FIT
+@pytest.mark.parametrize("threshold, width", [(0.5, 0.063), (0.3, 0.02), (0.7, 0.3)])
+def test_enable_factor_is_exact_at_the_ends(threshold, width):
+    assert modelfit.enable_factor(0.0, threshold, width) == 0.0
+    assert modelfit.enable_factor(1.0, threshold, width) == 1.0
+
+
+def test_enable_factor_is_a_half_at_a_middle_threshold():
+    assert modelfit.enable_factor(0.5, 0.5, 0.3) == pytest.approx(0.5, abs=1e-15)
+    assert modelfit.enable_factor(0.56, 0.5, 0.06) == pytest.approx(0.5 * (1 + math.tanh(1.0)), rel=1e-6)
+
+
+def model_times(pole, threshold, width, band):
+    """Dead time and wake-up of the model's equations, solved directly."""
+    def factor(time):
+        return float(modelfit.enable_factor(modelfit.enable_state(time, pole), threshold, width))
+    dead = brentq(lambda time: factor(time) - 0.5, 1e-9, 1e-3, xtol=1e-18)
+    wake = brentq(lambda time: factor(time) - (1 - band), 1e-9, 1e-3, xtol=1e-18)
+    return dead, wake
+
+
+@pytest.mark.parametrize("pole, threshold, width", [(28e3, 0.5, 0.063), (14e3, 0.5, 0.063),
+                                                    (28e3, 0.7, 0.02)])
+def test_enable_fit_recovered(pole, threshold, width):
+    band = 1.5e-3 / 0.90017
+    dead, wake = model_times(pole, threshold, width, band)
+    found = modelfit.fit_enable(wake, band, threshold, width)
+    assert found["pole"] == pytest.approx(pole, rel=1e-6)
+    assert found["dead"] == pytest.approx(dead, rel=1e-6)
+    assert (found["threshold"], found["width"]) == (threshold, width)
+
+
+def test_held_shape_puts_the_dead_time_at_0_69_of_the_wake_up():
+    found = modelfit.fit_enable(13.4e-6, 1.5e-3 / 0.90017)
+    assert found["dead"] / 13.4e-6 == pytest.approx(0.686, abs=0.002)
+    assert found["pole"] == pytest.approx(1.67834699 / (2 * math.pi * found["dead"]), rel=1e-6)
+
+
+@pytest.mark.parametrize("wake, band", [(0.0, 1.7e-3), (-13e-6, 1.7e-3), (float("nan"), 1.7e-3),
+                                        (13e-6, 0.0), (13e-6, 0.6), (13e-6, float("nan"))])
+def test_enable_fit_rejects(wake, band):
+    with pytest.raises(FitError):
+        modelfit.fit_enable(wake, band)
+
+
+def test_power_down_parameters():
+    figures = {"wake": WAKE, "idd_off": 2e-9, "swing": 0.90017, "off_resistance": 4.25e5}
+    parameters, dead = model.fit_power_down(figures)
+    found = modelfit.fit_enable(WAKE, 1.5e-3 / 0.90017)
+    assert parameters["supply_leakage"] == 2e-9
+    assert parameters["off_resistance"] == 4.25e5
+    assert parameters["enable_pole1"] == parameters["enable_pole2"] == found["pole"]
+    assert parameters["enable_width"] == modelfit.ENABLE_WIDTH
+    assert dead == found["dead"]
+
+
+@pytest.mark.parametrize("figure, reference", [(11.0e-6, 10.0e-6), (9.0e-6, 10.0e-6), (10.0e-6, 11.0e-6)])
+def test_wake_error_is_a_magnitude(figure, reference):
+    expected = abs(figure - reference) / reference * 100
+    assert model.wake_error_pct(figure, reference) == pytest.approx(expected, rel=1e-12)
+    assert model.wake_error_pct(figure, reference) > 0
+
+
+def test_wake_error_without_a_wake_fails():
+    with pytest.raises(FitError):
+        model.wake_error_pct(10e-6, 0.0)
+
+
+# EN TIED HIGH IN EVERY DECK BUT THE WAKE-UP
+def device_line(deck, name):
+    return next(line.split() for line in deck.splitlines() if line.startswith(name))
+
+
+def test_decks_tie_en_high(tmp_path):
+    files = tuple(str(tmp_path / name) for name in ("header", "netlist", "top", "electrode"))
+    bench = model.Bench(files, str(tmp_path), 1.8)
+    for device, name in ((model.MODEL, "nfantrace"), (model.TRANSISTORS, "xdut")):
+        nodes = device_line(bench.deck("t", device, "", card="card"), name)[1:-1]
+        assert len(nodes) == 14 and nodes[-1] == "vdd"
+        wake = bench.deck("t", device, "", card="card", trim=model.MID_CODE_ON_RAILS,
+                          template=model.ENABLE_BENCH, enable="en")
+        assert device_line(wake, name)[-2] == "en"
+        assert " ".join(device_line(wake, "ven")).endswith("100u {vdd} 100.01u 0 1000u 0 1000.01u {vdd})")
