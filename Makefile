@@ -34,28 +34,20 @@ build/fantrace.osdi: model/fantrace.va
 
 model: build/fantrace.osdi
 
-# LAYOUT OF THE OP AMP WITH ITS TRIM DAC
+# LAYOUTS
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
 # Magic in batch mode exits 0 after a Tcl error, so the old layout is removed first and the log is read.
-build/fantrace_opamp.gds: layout/fantrace_opamp.tcl layout/primitives.tcl
+build/%.gds: layout/%.tcl layout/primitives.tcl
 	mkdir -p build
 	rm -f $@
-	$(MAGIC) layout/fantrace_opamp.tcl > build/fantrace_opamp.magic.log 2>&1 || { tail -20 build/fantrace_opamp.magic.log; exit 1; }
-	! grep -n "^Error" build/fantrace_opamp.magic.log
+	$(MAGIC) $< > build/$*.magic.log 2>&1 || { tail -20 build/$*.magic.log; exit 1; }
+	! grep -n "^Error" build/$*.magic.log
 	test -s $@
 
 doc/layout.png: build/fantrace_opamp.gds doc/layout_picture.py
 	$(PYTHON_EXE) doc/layout_picture.py $< $@
-
-# LAYOUT OF THE BIAS
-build/fantrace_bias.gds: layout/fantrace_bias.tcl layout/primitives.tcl
-	mkdir -p build
-	rm -f $@
-	$(MAGIC) layout/fantrace_bias.tcl > build/fantrace_bias.magic.log 2>&1 || { tail -20 build/fantrace_bias.magic.log; exit 1; }
-	! grep -n "^Error" build/fantrace_bias.magic.log
-	test -s $@
 
 doc/bias_layout.png: build/fantrace_bias.gds doc/layout_picture.py
 	$(PYTHON_EXE) doc/layout_picture.py $< $@

@@ -97,7 +97,7 @@ def entries(case, specs):
             found.append({"figure": figure, "value": f"{value} {units.get(figure, '')}".strip(),
                           "row": "none", "limit": "", "verdict": "not judged"})
 
-    failed = any(entry["verdict"] in ("missed", "could not run") for entry in found)
+    failed = any(entry["verdict"].startswith(("missed", "could not run")) for entry in found)
     if errors and not any(entry["verdict"] == "could not run" for entry in found):
         found.append(broken(case, "; ".join(errors)))
     elif case["code"] != 0 and not failed:
@@ -128,6 +128,10 @@ def judged(match, specs, case):
             entry["value"] += f" ({', '.join(conditions)})"
         entry["limit"] = bound
         entry["verdict"] = verdict.split()[0]
+        # a row that CI holds at named corners alone is read here against that limit,
+        # which says nothing of a miss at a crossing
+        if spec.get("corners"):
+            entry["verdict"] += f" against its {', '.join(spec['corners'])} limit"
     else:
         entry.update(value="none", verdict="could not run",
                      detail=f"{verdict}: {explained(rest)}", log=case["log"])
@@ -195,11 +199,18 @@ def write(corners, found, cases, minutes):
         "## Results",
         "",
         "The verdict is the one that signoff printed for the row. A figure that no row "
-        "judges at `--samples 0` (the CMRR rows carry 8 samples) is marked not judged.",
+        "judges at `--samples 0` (the CMRR rows carry 8 samples) is marked not judged. A row "
+        "that CI holds at named corners alone is marked so, and a miss against such a limit "
+        "(the power-down current's 0.1 uA at tt, at a fast crossing) is not counted as one.",
         "",
-        "| Corner | Bench | Figure | Value | Row | Limit | Verdict |",
-        "|---|---|---|---|---|---|---|",
     ]
+    RECORD.write_text("\n".join(lines + results(found)) + "\n")
+
+
+def results(found):
+    """The results table, then a line for each run that gave no figure."""
+    lines = ["| Corner | Bench | Figure | Value | Row | Limit | Verdict |",
+             "|---|---|---|---|---|---|---|"]
     for entry in found:
         lines.append(f"| {entry['corner']} | {entry['bench']} | {entry['figure']} | "
                      f"{entry['value']} | {entry['row']} | {entry['limit']} | "
@@ -211,8 +222,26 @@ def write(corners, found, cases, minutes):
         for entry in broken_entries:
             lines.append(f"- {entry['corner']}, {entry['bench']}: {entry['detail']} "
                          f"(log in {entry['log']})")
+    return lines
 
-    RECORD.write_text("\n".join(lines) + "\n")
+
+def run_all(pairs, config, build):
+    """Every (corner, bench) pair, one ngspice run per core, in a fresh build folder."""
+    shutil.rmtree(build, ignore_errors=True)
+    (build / "logs").mkdir(parents=True)
+    start = time.monotonic()
+    with ThreadPoolExecutor(WORKERS) as pool:
+        cases = list(pool.map(lambda pair: simulate(*pair, config, build), pairs))
+    return cases, (time.monotonic() - start) / 60
+
+
+def summary(found, record, minutes):
+    """Prints the count of entries and misses, and returns the exit code."""
+    missed = sum(entry["verdict"] == "missed" for entry in found)
+    broken_count = sum(entry["verdict"] == "could not run" for entry in found)
+    print(f"{record}: {len(found)} entries, {missed} missed, {broken_count} could not run, "
+          f"{minutes:.1f} min")
+    return 1 if missed or broken_count else 0
 
 
 def main():
@@ -222,22 +251,11 @@ def main():
         return 1
     specs = rows(CONFIG)
 
-    shutil.rmtree(BUILD, ignore_errors=True)
-    (BUILD / "logs").mkdir(parents=True)
-    start = time.monotonic()
     pairs = [(corner, bench) for corner in corners for bench in BENCHES]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        cases = list(pool.map(lambda pair: simulate(*pair), pairs))
-    minutes = (time.monotonic() - start) / 60
-
+    cases, minutes = run_all(pairs, CONFIG, BUILD)
     found = [entry for case in cases for entry in entries(case, specs)]
     write(corners, found, cases, minutes)
-
-    missed = sum(entry["verdict"] == "missed" for entry in found)
-    broken_count = sum(entry["verdict"] == "could not run" for entry in found)
-    print(f"{RECORD}: {len(found)} entries, {missed} missed, {broken_count} could not run, "
-          f"{minutes:.1f} min")
-    return 1 if missed or broken_count else 0
+    return summary(found, RECORD, minutes)
 
 
 if __name__ == "__main__":

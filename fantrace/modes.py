@@ -1,17 +1,12 @@
 import datetime
-import os
 import pathlib
-import shutil
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 
 from fantrace import crossings
 
 CONFIG = "signoff/modes/fantrace_modes.toml"
 RECORD = pathlib.Path("doc/records/modes.md")
 BUILD = pathlib.Path("build/modes")
-WORKERS = len(os.sched_getaffinity(0))
 
 # BENCH, CORNERS
 CASES = (
@@ -48,22 +43,8 @@ def write(found, minutes):
         "",
         "## Results",
         "",
-        "| Corner | Bench | Figure | Value | Row | Limit | Verdict |",
-        "|---|---|---|---|---|---|---|",
     ]
-    for entry in found:
-        lines.append(f"| {entry['corner']} | {entry['bench']} | {entry['figure']} | "
-                     f"{entry['value']} | {entry['row']} | {entry['limit']} | "
-                     f"{entry['verdict']} |")
-
-    broken = [entry for entry in found if entry["verdict"] == "could not run"]
-    if broken:
-        lines += ["", "## Runs that gave no figure", ""]
-        for entry in broken:
-            lines.append(f"- {entry['corner']}, {entry['bench']}: {entry['detail']} "
-                         f"(log in {entry['log']})")
-
-    RECORD.write_text("\n".join(lines) + "\n")
+    RECORD.write_text("\n".join(lines + crossings.results(found)) + "\n")
 
 
 def main():
@@ -74,22 +55,11 @@ def main():
         return 1
     specs = crossings.rows(CONFIG)
 
-    shutil.rmtree(BUILD, ignore_errors=True)
-    (BUILD / "logs").mkdir(parents=True)
-    start = time.monotonic()
     pairs = [(known[name], bench) for bench, names in CASES for name in names]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        cases = list(pool.map(lambda pair: crossings.simulate(*pair, CONFIG, BUILD), pairs))
-    minutes = (time.monotonic() - start) / 60
-
+    cases, minutes = crossings.run_all(pairs, CONFIG, BUILD)
     found = [entry for case in cases for entry in crossings.entries(case, specs)]
     write(found, minutes)
-
-    missed = sum(entry["verdict"] == "missed" for entry in found)
-    broken = sum(entry["verdict"] == "could not run" for entry in found)
-    print(f"{RECORD}: {len(found)} entries, {missed} missed, {broken} could not run, "
-          f"{minutes:.1f} min")
-    return 1 if missed or broken else 0
+    return crossings.summary(found, RECORD, minutes)
 
 
 if __name__ == "__main__":

@@ -47,14 +47,7 @@ proc pin {name layer x y} {
 # 0.57 beyond the outer strips and 0.51 beyond the gate contacts.
 proc mos {name model x y w l nf args} {
     global dev
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model $name w [ongrid $w] l $l nf $nf {*}$args
-    set celldef [instance list celldef $name]
-    select cell $name
-    delete
-    getcell $celldef child 0 0 parent [ongrid $x]um [ongrid $y]um
-    identify $name
-    select clear
+    kitcell $name $model $x $y w [ongrid $w] l $l nf $nf {*}$args
     set pmos [string match pfet* $model]
     set gate [expr {$pmos ? 0.32 : 0.275}]
     set pitch [expr {$l + 0.29}]

@@ -1,8 +1,8 @@
 # fantrace datasheet
 
-fantrace amplifies the difference between two biopotential electrodes by 10 V/V around an output reference. It is DC-coupled, takes a ±50 mV electrode offset, and has its input offset trimmed once at production test by a 7-bit code on static pins. It is a SKY130 hard macro for one 1.62 to 1.98 V rail, built from three copies of one op amp cell, a res_high_po gain network and a beta-multiplier bias.
+fantrace amplifies the difference between two biopotential electrodes by 10 V/V around an output reference. It is DC-coupled, takes a ±50 mV electrode offset, and has its input offset trimmed once at production test by a 7-bit code on static pins. It is a SKY130 hard macro for one 1.62 to 1.98 V rail, built from three copies of one op amp cell, a res_high_po gain network and a beta-multiplier bias. A pin EN powers it down to leakage between recordings.
 
-Unless a line says otherwise, every figure comes from the CI sign-off run named in the README. In that run the three op amps are the extracted netlist of the drawn op amp with its trim DAC, and the bias and the gain network are schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), with eight fixed mismatch samples where a row asks for them. Figures from the Verilog-A model say so.
+Unless a line says otherwise, every figure comes from the CI sign-off run named in the README. In that run the three op amps and the bias are the extracted netlists of their drawn layouts, and the gain network is schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), with eight fixed mismatch samples where a row asks for them. Figures from the Verilog-A model say so.
 
 ## Pins
 
@@ -15,6 +15,7 @@ Unless a line says otherwise, every figure comes from the CI sign-off run named 
 | REF | input | output reference, 0.9 V, from a buffered source (it feeds R4 of the difference stage, so its source resistance adds to R4) |
 | OUT | output | V(REF) + 10 (V(INP) - V(INN)), up to 20 pF |
 | TRIM6 to TRIM0 | input, static | offset trim code of A1, offset binary, 64 at mid-scale; a pin reads 1 when tied to VDD. Ripple on a pin tied to VDD sets the supply rejection below a few hundred hertz (110 dB at tt). |
+| EN | input | high runs the amplifier, low powers it down; a CMOS level on the VDD rail, gates only |
 
 ## Operating conditions
 
@@ -30,32 +31,39 @@ Unless a line says otherwise, every figure comes from the CI sign-off run named 
 
 ## Performance
 
-Rows marked (own) are project rows beside the specification's. The netlist column says what was simulated. "Extracted" means the three op amps extracted from the layout with the bias and gain network as schematic. "Model" means the fitted Verilog-A model.
+Rows marked (own) are project rows beside the specification's. The netlist column says what was simulated. "Extracted" means the three op amps and the bias extracted from their layouts, with the gain network as schematic. "Model" means the fitted Verilog-A model.
 
 | Parameter | Condition | Figure | Limit | Netlist |
 |---|---|---|---|---|
 | Gain at 40 Hz | tt, ±50 mV electrode offset | 9.9893 V/V at worst | 9.9 to 10.1 | extracted |
 | Gain at 40 Hz | every corner, ±50 mV electrode offset | 9.9661 V/V at worst (ff_hot) | 9.9 to 10.1 | extracted |
-| Input offset before trim | tt, 8 samples, code 64 | 1704 uV at worst | printed | extracted |
-| Input offset after trim | tt, 8 samples, 27 C, 1.8 V | 76.8 uV at worst | 150 uV | extracted |
+| Input offset before trim | tt, 8 samples, code 64 | 1023 uV at worst | printed | extracted |
+| Input offset after trim | tt, 8 samples, 27 C, 1.8 V | 85.5 uV at worst | 150 uV | extracted |
 | Input offset after trim | each corner, no mismatch | 21.8 uV at worst (ff_hot) | 150 uV | extracted |
-| Offset with the code kept | -20 and 85 C, 1.62 and 1.98 V, 8 samples | 151 uV at worst | 600 uV | extracted |
-| Offset drift after trim | tt, 8 samples, -20 to 85 C, box method | 1.60 uV/C at worst | 2 uV/C (stretch) | extracted |
-| PSRR at 100 kHz, input-referred | every corner | 51.9 dB at worst (ss_cold) | 40 dB | extracted |
-| CMRR at 50 Hz | 8 samples at every corner | 85.9 dB at worst (ff_hot) | 70 dB (85 dB stretch, met) | extracted |
+| Offset with the code kept | -20 and 85 C, 1.62 and 1.98 V, 8 samples | 115 uV at worst | 600 uV | extracted |
+| Offset drift after trim | tt, 8 samples, -20 to 85 C, box method | 1.26 uV/C at worst | 2 uV/C (stretch) | extracted |
+| PSRR at 100 kHz, input-referred | every corner | 50.7 dB at worst (ss_cold) | 40 dB | extracted |
+| CMRR at 50 Hz | 8 samples at every corner | 85.1 dB at worst (ff_hot) | 70 dB (85 dB stretch, met on this draw) | extracted |
 | Input noise, 0.5 to 150 Hz | every corner, codes 0, 64, 127 | 3.07 uVrms at worst (ss_cold) | 5 uVrms | extracted |
 | Supply current | tt | 125.8 uA | 260 uA | extracted |
-| Phase margin, input op amps | every corner, common and differential mode | 65.0 deg at worst (ff_hot) | 55 deg | extracted |
+| Phase margin, input op amps | every corner, common and differential mode | 64.9 deg at worst (ff_hot) | 55 deg | extracted |
 | Phase margin, output op amp | every corner, 20 pF | 66.1 deg at worst (ff_hot) | 55 deg | extracted |
 | Gain margin | every corner, every loop | 12.2 dB at worst (ff_hot) | 10 dB | extracted |
-| Bias start-up | 10 us supply ramp | 19.9 us at worst (ss_cold) | 50 us | extracted |
-| Model against transistors, PSRR at 100 kHz | every corner | 0.28 dB at worst (tt) | 3 dB | model against extracted |
-| Model's own PSRR at 100 kHz (own) | every corner | 51.7 dB at worst (ss_cold) | 40 dB | model |
+| Bias start-up | 10 us supply ramp | 20.3 us at worst (ss_cold) | 50 us | extracted |
+| Model against transistors, PSRR at 100 kHz | every corner | 0.30 dB at worst (tt) | 3 dB | model against extracted |
+| Model's own PSRR at 100 kHz (own) | every corner | 50.5 dB at worst (ss_cold) | 40 dB | model |
 | Tail margin (own) | every corner, ±50 mV electrode offset | 231.2 mV at worst (ss_cold) | 50 mV | extracted |
 | Tail margin (own) | tt at -20 C and 1.62 V | 303.6 mV | 50 mV | extracted |
 | Trim span below and above mid-code (own) | every corner | 10.95 and 10.78 mV at worst (tt) | 6 and 5.9 mV | extracted |
 | Trim step spread (own) | -20 and 85 C against 27 C, every corner | 2.3% at worst (ss_cold) | 5% | extracted |
-| Op amp alone, phase and gain margin (own) | A1's common-mode loop, every corner | 63.8 deg and 12.5 dB at worst (ff_hot) | 55 deg, 10 dB | extracted |
+| Op amp alone, phase and gain margin (own) | A1's common-mode loop, every corner | 63.8 deg and 12.5 dB at worst (ff_hot) | 55 deg, 10 dB | extracted op amp |
+| Bias alone, start-up (own) | 10 us supply ramp, into the three op amps' gates | 17.2 us at worst (ss_cold) | 50 us | extracted bias |
+| Supply current, EN low (own) | tt, after a start and a power-down | 0.0011 uA | 0.1 uA | extracted |
+| Supply current, EN low (own) | every corner | 0.127 uA at worst (ff_hot) | 1 uA | extracted |
+| Input current (own) | every corner, EN high | 5.7e-5 nA at worst (ff_hot) | 1 nA | extracted |
+| Input current (own) | every corner, EN low | 0.065 nA at worst (ss_cold) | 1 nA | extracted |
+| Wake-up from EN (own) | every corner, after 200 us powered down | 16.8 us at worst (ss_cold) | 100 us | extracted |
+| Model against transistors, wake-up (own) | every corner | 0.39% at worst (ff_hot) | 20% | model against extracted |
 
 ### Common-mode rejection
 
@@ -63,17 +71,38 @@ The cmrr bench prints, beside the total, each input op amp's input error under c
 
 | Corner | A1 | A2 | Rest | Total |
 |---|---|---|---|---|
-| tt | -50.2 to -35.3 | 35.3 to 50.4 | -22.4 to 18.0 | -34.6 to 18.1 |
-| ss_cold | -48.3 to -36.2 | 35.0 to 47.6 | -22.8 to 17.6 | -32.0 to 16.5 |
-| ff_hot | -130.6 to -111.5 | 102.5 to 140.8 | -15.9 to 25.8 | -27.7 to 50.5 |
+| tt | -46.5 to -31.8 | 40.1 to 52.5 | -27.4 to 27.0 | -32.4 to 30.7 |
+| ss_cold | -45.4 to -31.4 | 38.9 to 51.3 | -28.1 to 26.6 | -33.2 to 30.8 |
+| ff_hot | -129.1 to -106.8 | 109.5 to 133.3 | -19.8 to 37.0 | -27.9 to 55.3 |
 
-The common part of A1's and A2's shares is each follower's finite loop gain, and it cancels between them. At tt and ss_cold the worst samples read 89.2 and 89.9 dB, with A1, A2 and the bridge all of a size. At ff_hot (85.9 dB) the spread between A1 and A2 sets the worst sample: there the cascodes' Vt mismatch reaches the input through the pair's output conductance, and the folding nodes sit low to keep the pair's Vsd up (doc/design_notes.md, Op amp). The bridge, R3 and R4 as two parallel strings of 5p73 units a leg, takes about 121,000 um2 of resistor body, and the rest (the bridge with REF's source and A3) stays within 26 ppm.
+The common part of A1's and A2's shares is each follower's finite loop gain, and it cancels between them. At tt and ss_cold the worst samples read 89.8 and 89.6 dB, with A1, A2 and the bridge all of a size. At ff_hot (85.1 dB) the spread between A1 and A2 sets the worst sample: there the cascodes' Vt mismatch reaches the input through the pair's output conductance, and the folding nodes sit low to keep the pair's Vsd up (Design notes, Op amp). The bridge, R3 and R4 as two parallel strings of 5p73 units a leg, takes about 121,000 um2 of resistor body, and the rest (the bridge with REF's source and A3) stays within 37 ppm.
+
+The stretch row (85 dB, or 56 ppm) is met on the CI run's draw of eight samples, with 0.1 dB to spare at ff_hot, and it should be read as met on that draw, not on every part. A second draw of 40 samples at ff_hot (`signoff sim signoff/fantrace.toml cmrr --corner ff_hot --samples 40 --seed 2`, the same extracted op amp and bias) read 85.4 dB at worst, with the total share from -53.9 to 51.3 ppm and a standard deviation of 27.1 ppm. At that spread about 4% of parts would fall below 85 dB at ff_hot. The specification's 70 dB (316 ppm) lies more than 11 standard deviations out.
+
+## Power-down
+
+EN high runs the amplifier. EN low parks every bias line (VBP at VDD, VBN, VCN and VBT at VSS), opens the bias start-up, and holds each op amp's driver gate at VDD and its sink gates at VSS. No source is then on, the three op amp outputs float, and out1, out2, pa, na and OUT rest at REF through the gain network, so the supply, REF and the inputs carry leakage alone. The trim code is held on its pins, so the trimmed offset holds after a wake-up without a new search.
+
+| Quantity | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Supply current, EN low | 0.0011 uA | 0.00056 uA | 0.127 uA |
+| Larger input current, EN low | 0.012 nA | 0.065 nA | 0.028 nA |
+| Larger input current, EN high | 3.2e-5 nA | 3.8e-5 nA | 5.7e-5 nA |
+| REF current, EN low | 0.12 nA | 0.13 nA | 109 nA |
+| OUT - REF, EN low | 0.07 mV | -0.02 mV | 27.4 mV |
+| Wake-up, after 200 us powered down | 14.1 us | 16.8 us | 10.6 us |
+
+The currents come from the idle_off bench, a transient that starts the macro with EN high, pulls EN low at 100 us and reads the currents over the last 200 us of 1 ms (the input pins through zero-volt probes). At ff_hot about 0.1 uA of leakage from the supply reaches the gain network and flows out through REF, which lifts OUT by 27 mV while powered down. EN rising restarts the bias through its start-up, exactly as a supply ramp does. The wake-up time runs from EN's rising edge to the last time OUT leaves a band of 1.5 mV (150 uV at the input) about its settled value, with the inputs shorted at the body and the code at 64. OUT passes through that band on its way, since it falls by about 0.9 V and overshoots while the loops start:
+
+![Wake-up transient](wake.png)
+
+The mode changes outside CI are recorded in doc/records/modes.md (`make modes`, extracted op amp and bias). After a 1 us power-down the core restarts and OUT settles within 9.8 to 15.4 us, and with EN held low through the supply ramp within 12.0 to 18.8 us, over tt, ss_cold, ff_hot and tt at -20 C and 1.62 V. Under the 40 Hz test signal on a 50 mV electrode offset, the gain over two periods from 100 us after a 1 ms power-down reads 9.966 V/V at worst (ff_hot), the same as without the power-down.
 
 ## Offset trim
 
 The trim DAC of A1 steers 128 unit currents between the two folding nodes. Code k sends k units to one side and 128 - k to the other, so code 64 is balanced, and raising the code raises V(OUT) - V(REF). The unit current follows the input pair's transconductance over temperature, so the step holds within 2.3% from -20 to 85 C and a code found at 27 C holds.
 
-Both offsets are referred to the input as (V(OUT) - V(REF)) / 10 with the inputs shorted. Over eight mismatch samples at tt the offset before trim (code 64) is 1704 uV at worst, and after trim 76.8 uV at worst. With the code kept, the worst over the samples at -20 and 85 C and at 1.62 and 1.98 V is 151 uV.
+Both offsets are referred to the input as (V(OUT) - V(REF)) / 10 with the inputs shorted. Over eight mismatch samples at tt the offset before trim (code 64) is 1023 uV at worst, and after trim 85.5 uV at worst. With the code kept, the worst over the samples at -20 and 85 C and at 1.62 and 1.98 V is 115 uV.
 
 The trim procedure at production test is:
 
@@ -105,9 +134,10 @@ model/fantrace.va is a Verilog-A model of the macro for OpenVAF, with the same p
 - the input offset against trim code, the mid-code offset plus the weights of the set bits less the MSB's, with square terms in temperature for the mid-code offset and for the step;
 - the VDD-to-output gain with two zeros and two poles, H(s) = h0 (1 + s/z1)(1 + s/z2) / ((1 + s/p3)(1 + s/p4)), so the PSRR is |A| / |H|;
 - input noise of density en^2 + kf / f^a (white_noise and flicker_noise, which ngspice's .noise reads);
-- a constant supply current.
+- the supply current, the running current times an enable factor plus a fitted leakage;
+- EN, read against half the supply and taken through two poles to a state whose steep tanh is the enable factor. The factor gates the signal path and the supply current, and while it is low OUT rests at REF through the network's fitted resistance, so the model shows the wake-up's dead time and its settling.
 
-The model bench (`python3 -m fantrace.model`) fits the parameters to the transistor macro at each sign-off corner and then runs the model beside it. The card fitted at tt is model/fantrace_tt.spice, copied there by `make records`. In the CI run the model's PSRR at 100 kHz was within 0.28 dB (tt), 0.24 dB (ss_cold) and 0.21 dB (ff_hot) of the transistors', its gain within 0.002%, its noise from 0.5 to 150 Hz within 0.001 uVrms, and its offset at the fitted codes within 37 uV. The largest offset error is at code 127, where the DAC's bits do not add exactly.
+The model bench (`python3 -m fantrace.model`) fits the parameters to the transistor macro at each sign-off corner and then runs the model beside it. The card fitted at tt is model/fantrace_tt.spice, copied there by `make records`. In the CI run the model's PSRR at 100 kHz was within 0.30 dB (tt), 0.25 dB (ss_cold) and 0.24 dB (ff_hot) of the transistors', its gain within 0.002%, its noise from 0.5 to 150 Hz within 0.001 uVrms, its offset at the fitted codes within 37 uV, and its wake-up within 0.39% (14.08, 16.87 and 10.27 us against 14.04, 16.84 and 10.23 us). Its power-down current is fitted to the transistors' at each corner. The largest offset error is at code 127, where the DAC's bits do not add exactly.
 
 To use the model in a top-level ngspice run:
 
@@ -116,7 +146,7 @@ openvaf model/fantrace.va -o fantrace.osdi      # or make model, into build/
 
 * deck
 .include model/fantrace_tt.spice
-Nfantrace vdd 0 inp inn ref out trim6 trim5 trim4 trim3 trim2 trim1 trim0 fantrace_fit
+Nfantrace vdd 0 inp inn ref out trim6 trim5 trim4 trim3 trim2 trim1 trim0 en fantrace_fit
 
 .control
 pre_osdi fantrace.osdi
@@ -124,7 +154,7 @@ pre_osdi fantrace.osdi
 .endc
 ```
 
-An OSDI device's name must start with N. The card's parameters hold at the corner they were fitted at. Temperature moves only the offset terms, and the supply only through H(s). The model has no output swing limit, slew rate or input current, and its noise sources are silent in transient, like the kit's devices, so a transient that needs noise adds it as a seeded source (doc/records/ecg.md shows how).
+An OSDI device's name must start with N. EN is tied to VDD for normal operation and draws no current. Driven low, the model powers down after a short delay, OUT rests at REF through off_resistance and the supply draws supply_leakage. Driven high again, OUT is first pulled toward VSS and then settles within the wake-up time fitted at the card's corner. The enable state's two poles are symmetric, so after EN falls the model keeps its running current for several microseconds, where the macro parks in well under one. The card's parameters hold at the corner they were fitted at. Temperature moves only the offset terms, and the supply only through H(s). The model has no output swing limit, slew rate or input current, and its noise sources are silent in transient, like the kit's devices, so a transient that needs noise adds it as a seeded source (doc/records/ecg.md shows how).
 
 ### Long records on the model
 
@@ -137,6 +167,12 @@ Two records are too long for CI and run on the model with `make records`. Their 
 
 ## Layout
 
-The op amp with its trim DAC is one cell of 313.5 x 213.2 um (66,844 um2), used three times. From the bottom, the rows hold the folding sinks with the replica sink, the cascodes and the output current source, the DAC array, the input pair with the tail, and the mirror with the output driver. Cc is a 3 x 3 array of MIM units at the right. The input pair is common-centroid (ABBA over BAAB) in its own n-well on TAIL, with a dummy at both ends of each row, and the DAC's 128 units sit in a regular array with a ring of dummies, each bit spread about the array's centre.
+The op amp with its trim DAC is one cell of 313.5 x 213.2 um (66,844 um2), used three times. Its EN and ENB ports, like the rest, are on metal at its left edge, and the two park switches stand beside M8 and at the end of the sink row. From the bottom, the rows hold the folding sinks with the replica sink, the cascodes and the output current source, the DAC array, the input pair with the tail, and the mirror with the output driver. Cc is a 3 x 3 array of MIM units at the right. The input pair is common-centroid (ABBA over BAAB) in its own n-well on TAIL, with a dummy at both ends of each row, and the DAC's 128 units sit in a regular array with a ring of dummies, each bit spread about the array's centre.
 
 ![fantrace_opamp layout](layout.png)
+
+The bias is one cell of 105.7 x 122.6 um (12,957 um2). VDD runs along its top and VSS along its bottom, and its eight ports (VDD, VSS, VBP, VBN, VCN, VBT, EN and ENB) are on metal2 at its right edge. From the bottom, it holds the core's n-channel pair (the two diode units at the centre, eight wide units each side, a dummy at both ends), the three resistor strings side by side with a dummy at both ends of each, the VCN bypass capacitors, the VCN reference and the small devices (the VBN reference, the parks, the EN inverter, the CTAT sense and follower, the start-up), the 48 VBT reference units as an 8 x 6 array in a ring of dummies, the CTAT mirror turned on its side with its diode units in the middle, and the p-channel row on VBP in one VDD well (the mirror pair at the centre, the feeds beside it, a dummy at both ends, then the VBP park and the kick pull with its series switch).
+
+![fantrace_bias layout](bias_layout.png)
+
+The gain network and the top cell are not drawn yet, so the macro has no GDS or LEF of its own.

@@ -40,7 +40,7 @@ We keep here each design failure met while building fantrace, with its cause and
   | 2 | and the cascodes M3/M4 at W = 80, L = 1 (VCN reference W = 64) | 79.5 dB | 88.9 / 89.4 dB | 49 ppm |
   | 3 | and the VCN string cut from 12 to 9 units, which lowers the folding nodes | 85.8 dB | 89.2 / 89.8 dB | 24 ppm |
 
-  Try 1 took the bridge's share from a sigma of 38 ppm to 11 ppm and left A1 and A2. Try 2 halved the cascodes' Vt variance, yet the op amps' shares still spread by 19 and 42 ppm. A gate-offset scan on the schematic at ff_hot (no mismatch, 1 mV in series with one gate at a time in A1) then showed why the cascodes matter at ff_hot alone: they move A1's share by 47 ppm a millivolt at ff_hot and by 4.7 at tt. At ff_hot the lvt pair has only 0.28 V of Vsd, where its output conductance changes steeply with Vsd. A cascode Vt step puts X1 and X2 apart, the two halves of the pair then differ in output conductance, and the common mode, which moves TAIL against the fixed folding nodes, turns that into a differential current. Moving both cascode gates down by 50, 80 and 100 mV in the scan cut the figure to 27, 20 and 16 ppm a millivolt, while the sinks' figures rose from 11 to 15 ppm a millivolt. Try 3 lowers the folding nodes by about 80 mV at ff_hot (0.35 V there, 0.28 V at tt, 0.25 V at ss_cold), which leaves the pair 0.36 V and the sinks about 30 mV above saturation at ff_hot. With 10 units the worst read 84.3 dB, with 9 units 85.8 dB, and the stretch row is met at every corner (85.9 dB at worst in the CI run named in the README, after the two bias mends below). The costs are the bridge's area, 96 units of 5.73 x 220 um or about 121,000 um2 of resistor body against 30,000 um2 before, and loop margin. The bridge's fourfold capacitance sits in A3's feedback path: at ff_hot the output loop read 78.8 deg and 17.4 dB with the first bridge and 66.1 deg and 14.7 dB with the new one (loop_output bench, same netlist otherwise). The wider cascodes load X2, where Cc returns, and with the lower folding nodes the input common-mode loop went from 79.1 deg and 15.0 dB to 65.0 deg and 12.2 dB at ff_hot. Every margin row is still met at every corner (CI run named in the README) and at the crossings (doc/crossings.md).
+  Try 1 took the bridge's share from a sigma of 38 ppm to 11 ppm and left A1 and A2. Try 2 halved the cascodes' Vt variance, yet the op amps' shares still spread by 19 and 42 ppm. A gate-offset scan on the schematic at ff_hot (no mismatch, 1 mV in series with one gate at a time in A1) then showed why the cascodes matter at ff_hot alone: they move A1's share by 47 ppm a millivolt at ff_hot and by 4.7 at tt. At ff_hot the lvt pair has only 0.28 V of Vsd, where its output conductance changes steeply with Vsd. A cascode Vt step puts X1 and X2 apart, the two halves of the pair then differ in output conductance, and the common mode, which moves TAIL against the fixed folding nodes, turns that into a differential current. Moving both cascode gates down by 50, 80 and 100 mV in the scan cut the figure to 27, 20 and 16 ppm a millivolt, while the sinks' figures rose from 11 to 15 ppm a millivolt. Try 3 lowers the folding nodes by about 80 mV at ff_hot (0.35 V there, 0.28 V at tt, 0.25 V at ss_cold), which leaves the pair 0.36 V and the sinks about 30 mV above saturation at ff_hot. With 10 units the worst read 84.3 dB, with 9 units 85.8 dB, and the stretch row is met at every corner (85.9 dB at worst in the CI run of commit 8751cff, after the two bias mends below, and 85.1 dB on the CI run named in the README, whose draws moved with the drawn bias). The costs are the bridge's area, 96 units of 5.73 x 220 um or about 121,000 um2 of resistor body against 30,000 um2 before, and loop margin. The bridge's fourfold capacitance sits in A3's feedback path: at ff_hot the output loop read 78.8 deg and 17.4 dB with the first bridge and 66.1 deg and 14.7 dB with the new one (loop_output bench, same netlist otherwise). The wider cascodes load X2, where Cc returns, and with the lower folding nodes the input common-mode loop went from 79.1 deg and 15.0 dB to 65.0 deg and 12.2 dB at ff_hot. Every margin row is still met at every corner (CI run named in the README) and at the crossings (doc/crossings.md).
 
   Try 3 brought out two faults of the bias, both mended before the CI run (see Bias): the VCN line rang at 3.8 MHz at ff_hot, and the start-up kick stayed half on at ff_hot.
 - **The op amp alone is not a unity follower on its own input.** Driving its inverting input directly, the follower sees the pair's gate capacitance (about 10 pF) as a load, and the pole pair of the compensation peaks near 7 MHz. The gain margin read 3 to 5 dB with 150 kOhm and -3 dB with 20 pF (follower bench, extracted op amp). Every loop in fantrace closes through R1 or R3 || R4, which isolate that capacitance, so the op amp's own row in the analog configuration is A1's common-mode loop (50 kOhm into the inverting input, 150 kOhm to REF), at 74 deg and 20 dB at worst.
@@ -53,9 +53,18 @@ We keep here each design failure met while building fantrace, with its cause and
 - **Start-up that cost current.** An always-on pull-up for the kick node drew 0.2 to 0.5 uA. Its gate now sits on VCN, so it is below threshold once the bias runs (50 nA at ff_hot at most).
 - **Capacitor start-up left a second DC solution.** A MIM kick capacitor kept the zero state as an operating point and made VBT slow (22 to 24 us). The VCN pull-up and a VBT precharge follower replaced it, and .op now finds the running state at every corner.
 - **Bias current at ff_hot** is 17.0 uA against a 15 uA budget, because I_B rises at low resistance and 85 C. It is 13.0 uA at tt. The supply row is unaffected.
-- **Start-up from leakage at ff_hot.** With the start-up device removed the core still starts at ff_hot, after 76 us. The planted fault therefore fails the start-up row at ff_hot on time and at tt and ss_cold on a bias that never starts.
+- **Start-up from leakage at ff_hot.** With the start-up device removed the core still starts at ff_hot, after 76 us on the schematic bias and after 27 us on the extracted bias (CI run named in the README), within the 50 us limit. The planted fault that removes the start-up device is therefore caught at tt and ss_cold, where the bias never starts.
 - **VCN rang at 3.8 MHz at ff_hot.** With the wider cascodes and the lower VCN string, the signal and headroom transients at ff_hot ran 20 minutes instead of one, and a run with the outputs saved showed VCN, VBP and every folding node swinging by 4 to 18 mV at 3.84 MHz (headroom bench, ff_hot, eoffset -50 mV, extracted op amp). The six cascode gates of the three op amps hang on VCN with about 4 pF and couple their folding nodes into it, so the shared line closes a loop through every cascode at once. An ideal 1 pF capacitor from VCN to VSS, added to a scratch copy of that deck, already stopped it. VCN now carries two nfet MOS capacitors of W = 20, L = 15 (about 5 pF, inverted at every corner), and the headroom bench at ff_hot runs in 48 s again.
 - **The start-up kick stayed on at ff_hot.** Lowering VCN by about 0.1 V at ff_hot raised the Vsg of Xkick_pull, whose gate is on VCN, and the W = 1 sense device no longer held kick down: kick sat at 0.56 V, Xstart fed VBP from VDD, and the PSRR at 100 kHz fell from 59 to 40 dB at ff_hot (psrr bench, extracted op amp; with 11 string units it read 59.1 dB, with 10 units 40.9 dB). Xkick_sense is now W = 4 and Xkick_pull L = 8, which holds kick at 9 mV at ff_hot and leaves the start-up time at 14.7 to 19.9 us over the corners (startup bench).
+
+## Power-down
+
+- **The CTAT loop can hold a leakage-fed state.** With its feed parked off, the loop of Xctat_sense and Xctat_follow has no current source, but a few pA into ctat_drain can bias the sense device far enough up its gate to leave tenths of a microampere in the 470 kOhm string, drawn from VDD through the lvt mirror. ctat_drain has its own park to VSS, so Xctat_follow is held off. This was found by working the parked bias through by hand, before the first power-down run.
+- **Trapezoidal ringing read as negative supply current.** The first idle_off runs read -38 to -53 nA with EN low, and a run split by block showed every op amp pushing current back into VDD. The sign of the current alternated from step to step at a 20 us step, the signature of trapezoidal ringing on the floating nodes of the parked op amps (scratch copy of the deck, tt, schematic). With Gear integration the same run reads +0.96 nA at 1 ms and +0.75 nA at 2 ms, falling to 0.6 nA after 12 ms. The power-down decks use Gear.
+- **The parked op amps settle slowly.** Parking GS and the tail drags the floating folding nodes and the sinks' middle nodes down to about -0.15 V, from where they creep back over milliseconds through leakage alone. The supply current moves by a few percent over the idle_off window, so the deck asks its two halves to agree within 5% or within 5 nA, which is 5% of the limit at tt.
+- **Figures far below their limits.** The input currents read about 1e-5 nA with EN high on the schematic, and the sign-off tool refused them as "not measured", taking a figure so far below its unit for a missing prefix. The bench lists its current figures as printed as they are (as_printed).
+- **OUT swings far on wake-up.** When EN rises, OUT runs to about 0.9 V below REF and then 0.8 V above it before it settles, about 13 us after the edge at tt (wake bench, schematic). On the extracted op amp and bias the overshoot is 0.25 V (wake plot in the datasheet). It passes through the band on the way, so the wake-up figure is the last exit from the band and not the first entry.
+- **The start-up fault patch no longer applied.** Opening Xkick_pull's source changed the line beside Xstart, so the planted patch that deletes Xstart was made again, now against the schematic and the bias script together.
 
 ## Benches and measurement
 
@@ -81,6 +90,9 @@ The figures of this section come from model bench runs at tt on the op amp as it
 - **ngspice names its noise plots from a shared counter.** After two AC sweeps and two single-point runs the spectrum of .noise was plot noise4, not noise1. The bench selects it with `setplot previous` right after the analysis.
 - **The model's gain is held at the macro's DC gain.** Fitted freely with relative weights, the gain came out 0.13% above the macro's 9.9919 V/V to buy a better fit near the poles. The gain is now the macro's at 1 Hz and only the poles are fitted.
 
+- **The enable factor's shape is held, not fitted.** With a fixed tanh width and a fitted threshold, the fit has no solution unless the wake-up lies between about 1.07 and 1.5 times the dead time. A width fitted from a measured dead time (the time for A1's output to come half-way back) worked on the healthy macro, but with the Cc fault at tt A1's output never falls below half, and the model bench stopped with no figure, which the sign-off tool does not count as a catch. The threshold and width are now held at 0.5 and 0.063 of the state's swing, and only the two poles come from the wake-up time. The model's dead time is then 0.69 of its wake-up, where A1's output returned at 0.71, 0.66 and 0.69 of it at tt, ss_cold and ff_hot (model bench, schematic).
+- **The model's OUT had to leave the band.** With OUT driven toward REF alone while the factor rose, the model's output never left the 1.5 mV band and its wake-up read zero. OUT is now driven from VSS toward the factor times (REF plus the signal path), with the drive scaled by the factor too, so it is pulled toward VSS while the bias starts, as the macro's output is. The load current now returns through VSS rather than REF, which no figure reads.
+
 ## Cc fault
 
 With Cc returned to Y2 in both the schematic and the layout script, LVS still matches (the two agree), so only the simulation can find it. The CI run named in the README read, on the extracted faulted op amp:
@@ -101,4 +113,8 @@ The plan expected 31 to 33 dB at every corner. ss_cold reads lower, because the 
 - **Via1 on the generator's strips.** The source and drain strips are 0.23 um wide. A 0.26 um via1 on the long M5/M6 strips failed Magic's full rules (metal1 overlap of via1). Metal1 is grown by 0.06 um around every strip via.
 - **Guard rings are local interconnect only.** The ring sides carry metal1 only with viagt, viagb and viagr set, and only then can the rings be tied to their nets.
 - **The MIM array joins plates within a column.** `cap_mim_m3_1` with nx 3 and ny 3 joins the plates of each column only, so the three columns are joined in metal4 (top plates to OUT above the array, bottom plates to X2 below).
+- **Off-grid vias lose their cut.** A via whose edge rounds to an odd size is written to GDS without a cut, which left two gates of the bias open in LVS until every via centre was put on the grid first. On the op amp the nfet park switch's gate via from the bar helper fell half a grid step off and opened ENB. Both switches' gate vias are placed on the grid.
+- **Painting via2 over via1 erases the via1** in Magic, so a stacked via is drawn as two offset vias.
+- **Guard-ring vias at the corners.** Combining the ring's side vias (viagl, viagr) with its top or bottom vias breaks the contact spacing rule at the corners, so each bias device's ring carries vias on two sides only.
+- **The CTAT mirror row is turned.** Its 21 units (19 and two dummies) stand rotated by 90 degrees, so the row is 67 um long instead of over 100 um and fits beside the core.
 - **The DAC's bit buses fill metal3 over the array.** Only metal4 and metal5 are free over the DAC, so X1 and X2 pass it in the right-hand channel. A VSS lane runs between X1 and X2 in the switch strip, which cut their mutual capacitance from 10.0 fF to 0.59 fF in the DAC's own extraction.
