@@ -156,7 +156,7 @@ The plan (fantrace architecture) was reviewed before any circuit work by reviewe
      - Checked, holds
      - None needed.
      - The CI run named in the README.
-     - Holds. CITIME on 8 cores for the three configurations, faults included.
+     - Holds. 16 min on 8 cores for the three configurations, faults included, with the op amp and the bias drawn (CI run named in the README).
    * - U1
      - Not reached by the plan's review: whether the bias start-up device turns off at ff_hot.
      - Serious (found later)
