@@ -35,11 +35,12 @@ def read(path):
     return data
 
 
-def rows(path):
+def named(path, key):
+    """Entries of one kind ("spec" or "corner") by name, over a file and the files it includes."""
     data = read(path)
-    found = {row["name"]: row for row in data.get("spec", [])}
+    found = {entry["name"]: entry for entry in data.get(key, [])}
     for name in data["included"]:
-        found.update(rows(name))
+        found.update(named(name, key))
     return found
 
 
@@ -249,7 +250,7 @@ def main():
     if not corners:
         print(f"crossings: {CONFIG} holds no corner", file=sys.stderr)
         return 1
-    specs = rows(CONFIG)
+    specs = named(CONFIG, "spec")
 
     pairs = [(corner, bench) for corner in corners for bench in BENCHES]
     cases, minutes = run_all(pairs, CONFIG, BUILD)

@@ -15,16 +15,6 @@ CASES = (
 )
 
 
-def corners(path):
-    """Every corner of a configuration and the files it includes, by name."""
-    data = crossings.read(path)
-    found = {}
-    for name in data["included"]:
-        found.update(corners(name))
-    found.update({corner["name"]: corner for corner in data.get("corner", [])})
-    return found
-
-
 def write(found, minutes):
     today = datetime.date.today().isoformat()
     lines = [
@@ -48,12 +38,12 @@ def write(found, minutes):
 
 
 def main():
-    known = corners(CONFIG)
+    known = crossings.named(CONFIG, "corner")
     missing = sorted({name for _, names in CASES for name in names} - set(known))
     if missing:
         print(f"modes: {CONFIG} has no corner {', '.join(missing)}", file=sys.stderr)
         return 1
-    specs = crossings.rows(CONFIG)
+    specs = crossings.named(CONFIG, "spec")
 
     pairs = [(known[name], bench) for bench, names in CASES for name in names]
     cases, minutes = crossings.run_all(pairs, CONFIG, BUILD)

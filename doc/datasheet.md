@@ -14,7 +14,7 @@ Unless a line says otherwise, every figure comes from the CI sign-off run named 
 | INN | input | inverting electrode input |
 | REF | input | output reference, 0.9 V, from a buffered source (it feeds R4 of the difference stage, so its source resistance adds to R4) |
 | OUT | output | V(REF) + 10 (V(INP) - V(INN)), up to 20 pF |
-| TRIM6 to TRIM0 | input, static | offset trim code of A1, offset binary, 64 at mid-scale; a pin reads 1 when tied to VDD. Ripple on a pin tied to VDD sets the supply rejection below a few hundred hertz (110 dB at tt). |
+| TRIM6 to TRIM0 | input, static | offset trim code of A1, offset binary, 64 at mid-scale; a pin reads 1 when tied to VDD. Ripple on a pin tied to VDD sets the supply rejection below a few hundred hertz (110 dB at tt, in a model bench run while designing, Design notes, Model). |
 | EN | input | high runs the amplifier, low powers it down; a CMOS level on the VDD rail, gates only |
 
 ## Operating conditions
