@@ -21,7 +21,7 @@ A Verilog-A model (model/fantrace.va, for OpenVAF) covers the gain with its pole
 
 ## Results
 
-Every figure below is from one CI run of 2026-12-25 (`.ci/run` in a fresh clone of commit 4b4112e with an empty HOME and a copy of ../shared beside it, 16 min on 8 cores), which calls `make check` and so `signoff run` on signoff/fantrace.toml, signoff/fantrace_bias.toml and signoff/fantrace_opamp.toml. All three ended SIGNOFF PASS. In every bench of the macro the three op amps and the bias are the extracted netlists of their drawn layouts (Magic, capacitance only), and the gain network is schematic (resistors with estimated wire loads), so signoff prints these runs as "on the schematic". The model rows compare the fitted Verilog-A model with that same netlist. Every figure of that run equals, to the printed digit, the working-tree `signoff run` of the same configurations made at commit 29e1c5a, before the layout scripts were given one shared placement helper (which draws the same geometry on every layer). The commit after 4b4112e fills in this run in the README and the review table alone.
+Every figure below is from one CI run of 2026-12-25 (`.ci/run` in a fresh clone of commit 4b4112e with an empty HOME and a copy of ../shared beside it, 16 min on 8 cores), which calls `make check` and so `signoff run` on signoff/fantrace.toml, signoff/fantrace_bias.toml and signoff/fantrace_opamp.toml. All three ended SIGNOFF PASS. In every bench of the macro the three op amps and the bias are the extracted netlists of their drawn layouts (Magic, capacitance only), and the gain network is schematic (resistors with estimated wire loads), so signoff prints these runs as "on the schematic". The model rows compare the fitted Verilog-A model with that same netlist. Every figure of that run equals, to the printed digit, the working-tree `signoff run` of the same configurations made at commit 29e1c5a, before the layout scripts were given one shared placement helper (which draws the same geometry on every layer). The commit after 4b4112e fills in this run in the README and the review table alone. A second `.ci/run`, in a fresh clone of dac2129 (which changes only the runners outside CI and one datasheet line since), ended with exit 0 and SIGNOFF PASS on all three configurations, every figure equal to the first. The commit after dac2129 changes this README alone.
 
 | Row | Limit | Worst figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
