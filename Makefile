@@ -37,6 +37,7 @@ model: build/fantrace.osdi
 # LAYOUTS
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+LEAF_GDS := build/fantrace_opamp.gds build/fantrace_bias.gds build/fantrace_gain.gds
 
 # Magic in batch mode exits 0 after a Tcl error, so the old layout is removed first and the log is read.
 build/%.gds: layout/%.tcl layout/primitives.tcl
@@ -52,16 +53,26 @@ doc/layout.png: build/fantrace_opamp.gds doc/layout_picture.py
 doc/bias_layout.png: build/fantrace_bias.gds doc/layout_picture.py
 	$(PYTHON_EXE) doc/layout_picture.py $< $@
 
-layout: build/fantrace_opamp.gds build/fantrace_bias.gds doc/layout.png doc/bias_layout.png
+doc/gain_layout.png: build/fantrace_gain.gds doc/layout_picture.py
+	$(PYTHON_EXE) doc/layout_picture.py $< $@
+
+# The top cell reads its children's GDS, and Magic writes its LEF in the same run.
+build/fantrace.gds: $(LEAF_GDS)
+build/fantrace.lef: build/fantrace.gds
+
+doc/macro_layout.png: build/fantrace.gds doc/layout_picture.py
+	$(PYTHON_EXE) doc/layout_picture.py $< $@
+
+layout: build/fantrace.gds doc/layout.png doc/bias_layout.png doc/gain_layout.png doc/macro_layout.png
 
 # TESTS THEN SIGN-OFF
-check: test build/ip/fantrace_trimdac.spice build/fantrace_opamp.gds build/fantrace_bias.gds build/fantrace.osdi
+check: test build/ip/fantrace_trimdac.spice build/fantrace.gds build/fantrace.osdi
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # DATASHEET PLOTS, OUTSIDE CI
-plots: $(VENV)/ready build/fantrace.osdi build/fantrace_opamp.gds
+plots: $(VENV)/ready build/fantrace.osdi $(LEAF_GDS)
 	pip install --quiet --no-cache-dir -r requirements-plots.txt
 	signoff sim signoff/fantrace.toml curves --corner tt
 	signoff sim signoff/fantrace.toml model --corner tt
@@ -69,18 +80,18 @@ plots: $(VENV)/ready build/fantrace.osdi build/fantrace_opamp.gds
 	python3 doc/plots.py
 
 # CROSSINGS OF THE RANGES, OUTSIDE CI
-crossings: $(VENV)/ready build/fantrace_opamp.gds
+crossings: $(VENV)/ready $(LEAF_GDS)
 	python3 -m fantrace.crossings
 
 # MODE CHANGES, OUTSIDE CI
-modes: $(VENV)/ready build/fantrace_opamp.gds
+modes: $(VENV)/ready $(LEAF_GDS)
 	python3 -m fantrace.modes
 
 # LONG RECORDS ON THE MODEL, OUTSIDE CI
 # The card comes from the model bench at tt, on the extracted op amp.
 MODEL_RUN := build/signoff/fantrace.sim.model/spec/model/tt
 
-records: $(VENV)/ready build/fantrace.osdi build/fantrace_opamp.gds
+records: $(VENV)/ready build/fantrace.osdi $(LEAF_GDS)
 	pip install --quiet --no-cache-dir -r requirements-plots.txt
 	signoff sim signoff/fantrace.toml model --corner tt
 	cp $(MODEL_RUN)/fantrace_model.spice model/fantrace_tt.spice

@@ -11,13 +11,4 @@ XGAIN out1 out2 fb1 fb2 pa na REF OUT VSS fantrace_gain
 * BIAS
 XBIAS VDD VSS vbp vbn vcn vbt EN enb fantrace_bias
 
-* WIRE LOADS
-Cw_vbp vbp VSS 150f ; wire estimate, goes when drawn
-Cw_vbn vbn VSS 150f ; wire estimate, goes when drawn
-Cw_vcn vcn VSS 150f ; wire estimate, goes when drawn
-Cw_vbt vbt VSS 150f ; wire estimate, goes when drawn
-Cw_enb enb VSS 150f ; wire estimate, goes when drawn
-Cw_out1 out1 VSS 100f ; wire estimate, goes when drawn
-Cw_out2 out2 VSS 100f ; wire estimate, goes when drawn
-
 .ends fantrace
