@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (fantrace architecture) was reviewed before any circuit work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (C1, C2). The landed first cut was then read and its CI run repeated (D1 to D4), and the layout and model plan was reviewed by working cases by hand (L1 to L7, N1 to N4). The plan's review left two questions open (U1, U2), and rows here say how they were settled. The power-down and drawing plan was reviewed last (P1 to P3, M1 to M3). Each finding below names the test or run that covers it and its present result. Present results are from the CI run named in the README, with the op amp and the bias extracted from their layouts and the gain network as schematic, unless the entry says otherwise.
+The plan (fantrace architecture) was reviewed before any circuit work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (C1, C2). The landed first cut was then read and its CI run repeated (D1 to D4), and the layout and model plan was reviewed by working cases by hand (L1 to L7, N1 to N4). The plan's review left two questions open (U1, U2), and rows here say how they were settled. The power-down and drawing plan was reviewed last (P1 to P3, M1 to M3). Each finding below names the test or run that covers it and its present result. Present results are from the CI run named in the README, with the op amps, the bias and the gain network extracted from their layouts, unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -24,13 +24,13 @@ The plan (fantrace architecture) was reviewed before any circuit work by reviewe
      - Serious
      - 12.5 kOhm units (R1 = 50 kOhm, R3 || R4 = 33 kOhm), and the feedback pole at least three times above crossover at ss_cold.
      - loop_input (common and differential mode) and loop_output on the whole macro at every corner, with the pair at its final size.
-     - Met on the extracted op amp. Least phase margin 64.9 deg (common mode, ff_hot), least gain margin 12.2 dB (common mode, ff_hot), both lower than the 79.1 deg and 15.0 dB before the CMRR stretch tries (Design notes, Op amp). The pole sat 3.6 times above crossover at ss_cold in an earlier op amp run with a stand-in bias (schematic).
+     - Met on the extracted blocks. Least phase margin 64.8 deg (common mode, ff_hot), least gain margin 12.2 dB (common mode, ff_hot), both lower than the 79.1 deg and 15.0 dB before the CMRR stretch tries (Design notes, Op amp). The pole sat 3.6 times above crossover at ss_cold in an earlier op amp run with a stand-in bias (schematic).
    * - R3
      - A DAC fed from the PTAT pair current has a step that grows with T while the offset it cancels is flat, leaving 3.3 uV/C per mV trimmed and failing the held-offset row for about one sample set in three.
      - Serious
      - VBT from a current that tracks gm(M1), so the DAC step in volts stays within 5% from -20 to 85 C. The plan's rule (I_T x T / I_B flat) assumed a pair in weak inversion. This pair is not, so the rule is now the step itself (see the design notes).
      - Row trim_lsb_spread (dac bench, every corner); the unit test of a synthetic DAC whose step scales with T (flat 3 mV leaves 0.58 mV at 85 C); rows offset_held and offset_held_mismatch on 8 samples.
-     - Met. Step spread 2.3% at worst (ss_cold). Held offset 115 uV at worst of 8 samples (limit 600). Unit test passes.
+     - Met. Step spread 2.3% at worst (ss_cold). Held offset 116 uV at worst of 8 samples (limit 600). Unit test passes.
    * - R4
      - A3 was counted at 0.5 uVrms where it reaches the input times 0.3 (0.85 uVrms), and the DAC's noise grows with the trim. The total reached 4.0 to 4.6 uVrms against a 4 uVrms target.
      - Minor
@@ -48,13 +48,13 @@ The plan (fantrace architecture) was reviewed before any circuit work by reviewe
      - Minor
      - The search ends by comparing the codes on either side of its result and keeps the smallest offset.
      - Unit tests of a synthetic DAC with a gap at the MSB, offsets of both signs, against every code, and a test that plain binary search misses there; rows offset_trimmed and offset_trimmed_mismatch.
-     - Met. Tests pass. Trimmed offset 85.5 uV at worst of 8 samples (limit 150).
+     - Met. Tests pass. Trimmed offset 74.1 uV at worst of 8 samples (limit 150).
    * - R7
      - 384 DAC gates put tens of pF on VBT. From a reference at one unit's current it settles in about half a millisecond, so a trim could compare codes mid-settling.
      - Minor
      - VBT's reference carries 0.4 uA (48 units), with a precharge during start-up, and the start-up figure is the last of the four lines to settle.
      - The startup bench, which prints each line's settling and the last as bias_settle_us, and the planted fault that removes the start-up device.
-     - Met. 20.3 us at worst (ss_cold), VBT 16.2 us at tt. The fault makes the row fail at tt and ss_cold (120 us window, no start). At ff_hot the core starts from leakage alone after 27.2 us.
+     - Met. 20.0 us at worst (ss_cold), VBT 16.2 us at tt. The fault makes the row fail at tt and ss_cold (120 us window, no start). At ff_hot the core starts from leakage alone after 43.2 us.
    * - C1
      - The noise deck ran at mid-code, where VBT's noise splits equally between X1 and X2 and cancels. A trimmed part sees the trim voltage times the relative noise of VBT.
      - Minor
@@ -66,19 +66,19 @@ The plan (fantrace architecture) was reviewed before any circuit work by reviewe
      - Minor
      - psrr_100k_db is the differential gain at 100 kHz over the VDD-to-OUT gain at 100 kHz, both measured in one deck. The model bench must use the same definition when it is built.
      - The psrr row at every corner, and the model bench, which measures both gains in one deck with the trim pins on the rails, as the psrr bench does.
-     - Met on the extracted op amp. 50.7 dB at worst (ss_cold). The model bench's transistor figures equal the psrr bench's at every corner (54.99, 50.70 and 59.04 dB at tt, ss_cold and ff_hot), and the model row reads 0.30 dB at worst (limit 3).
+     - Met on the extracted blocks. 52.3 dB at worst (ss_cold), and 51.7 dB on the whole extracted macro. The model bench's transistor figures equal the psrr bench's at every corner (56.62, 52.28 and 60.64 dB at tt, ss_cold and ff_hot), and the model row reads 0.353 dB at worst (limit 3).
    * - D1
      - The cmrr bench printed abs(20 log10(Adm / Acm)), so a common-mode gain above the differential gain read as a large positive rejection and passed.
      - Serious
      - The bench prints the signed figure, 20 log10(Adm / Acm), with A1's and A2's signed shares beside it.
      - Rows cmrr_50hz and cmrr_50hz_stretch at every corner, 8 samples each.
-     - Met. Signed figures, 85.1 dB at worst (ff_hot, sample 2). A1's and A2's shares are printed at every corner (datasheet, Common-mode rejection).
+     - Met. Signed figures, 86.0 dB at worst (ff_hot, sample 5). A1's and A2's shares are printed at every corner (datasheet, Common-mode rejection).
    * - D2
      - The drift figure was the slope between -20 and 85 C alone, so a bowed offset with equal ends (+100 uV at both ends, 0 at 27 C) read 0 uV/C.
      - Minor
      - Box method: (largest minus smallest held offset over -20, 27 and 85 C) / 105 C, in a function of its own.
      - Unit tests on a bowed and a monotonic synthetic curve, each in both orders, and on a missing or non-finite point; the drift row.
-     - Tests pass (bowed curve 0.952 uV/C in both orders, monotonic curves 2.0 uV/C). Drift 1.26 uV/C at worst of 8 samples (stretch limit 2).
+     - Tests pass (bowed curve 0.952 uV/C in both orders, monotonic curves 2.0 uV/C). Drift 1.24 uV/C at worst of 8 samples (stretch limit 2).
    * - D3
      - Eleven decks and the trim bench repeated the electrode network line for line, so a change to the bench model had to be made twelve times.
      - Minor
@@ -90,7 +90,7 @@ The plan (fantrace architecture) was reviewed before any circuit work by reviewe
      - Serious
      - The locked cmrr rows sample 8 seeds at tt, ss_cold and ff_hot. The cause was the Vt mismatch of the cascodes M3/M4 (see L5), now W = 80, L = 1, with the folding nodes lowered.
      - Row cmrr_50hz at every corner on the extracted op amp.
-     - Met. 85.1 dB at ff_hot, 89.8 dB at tt and 89.6 dB at ss_cold, worst of 8 each (limit 70, stretch 85). A second draw of 40 samples at ff_hot read 85.4 dB at worst, with a total share sigma of 27.1 ppm (datasheet, Common-mode rejection).
+     - Met. 86.0 dB at ff_hot, 87.6 dB at tt and 87.8 dB at ss_cold, worst of 8 each (limit 70, stretch 85). A second draw of 40 samples at ff_hot (seed 2, every block extracted) read 86.5 dB at worst, with a total share sigma of 20.9 ppm (datasheet, Common-mode rejection).
    * - L1
      - One n-well for the pair, the tail and the replica would forward-bias the tail's junction by about 0.85 V and give three wrong bulks.
      - Serious
@@ -102,7 +102,7 @@ The plan (fantrace architecture) was reviewed before any circuit work by reviewe
      - Serious
      - Cc is nine repeated 26.67 um units in the schematic and a 3 x 3 array in the layout.
      - LVS (nine units of 26.67 x 26.67 um match); the margin rows on the extracted op amp.
-     - Met. LVS matches the nine units, and the margin rows are met on the extracted op amp (12.2 dB and 64.9 deg at worst).
+     - Met. LVS matches the nine units, and the margin rows are met on the extracted blocks (12.2 dB and 64.6 deg at worst).
    * - L3
      - The headroom bench read @m...xm7...[vds] and [vdsat] inside the op amp, names that the flat extracted netlist does not keep.
      - Serious
@@ -114,19 +114,19 @@ The plan (fantrace architecture) was reviewed before any circuit work by reviewe
      - Serious
      - Both faults patch the layout script and rebuild the layout in their build step. The Cc fault patches the schematic and the layout script together (Cc's bottom plates on Y2 in both), so LVS still matches and only the simulation can find it.
      - The Cc fault's two entries in the models configuration, at psrr_100k and at model_own_psrr (the fitted model's own PSRR at 100 kHz, 40 dB); the layout fault of the analog configuration (the DAC's fixed unit switched onto X2), which LVS catches.
-     - All caught. With Cc on Y2 the transistors read 30.2, 26.9 and 33.3 dB at 100 kHz and the model 28.8, 24.2 and 32.5 dB (tt, ss_cold, ff_hot), where the plan expected 31 to 33 dB at every corner. ss_cold reads lower because the differential gain at 100 kHz is also lower there. The layout fault: LVS reports x1 and x2 unmatched, one switch moved from X1 to X2.
+     - All caught. With Cc on Y2 the transistors read 30.2, 26.9 and 33.3 dB at 100 kHz and the model 28.7, 24.0 and 32.5 dB (tt, ss_cold, ff_hot), where the plan expected 31 to 33 dB at every corner. ss_cold reads lower because the differential gain at 100 kHz is also lower there. The layout fault: LVS reports x1 and x2 unmatched, one switch moved from X1 to X2.
    * - L5
      - An 80 dB budget for each input op amp's CMRR left no margin once the terms add in phase in the worst sample.
      - Serious
      - Traced by gate-offset sensitivity to the cascodes' Vt mismatch (47 ppm of the common mode a millivolt at ff_hot, 4.7 at tt), which the pair's output conductance at its low Vsd at ff_hot turns into a common-mode error. The cascodes are W = 80, L = 1, the folding nodes sit about 80 mV lower at ff_hot (nine VCN string units), and R3/R4 have four times their first area. The cmrr bench prints A1's and A2's signed shares.
      - Rows cmrr_50hz and cmrr_50hz_stretch at every corner with their printed shares.
-     - Met, stretch included. 85.1 dB at worst (ff_hot). The shares of A1 and A2 spread by 22 and 24 ppm at ff_hot and by 15 and 12 ppm at tt (three tries recorded in Design notes, Op amp).
+     - Met, stretch included. 86.0 dB at worst (ff_hot). The shares of A1 and A2 spread by 35 and 17 ppm at ff_hot and by 13 and 11 ppm at tt (three tries recorded in Design notes, Op amp).
    * - L6
      - X2 alone carries Cc's bottom plate (about 90 fF), so X1 and X2 cannot match in capacitance.
      - Minor
      - None needed, because the imbalance does not matter at 50 Hz or 100 kHz. X1 and X2 otherwise run as a matched pair of tracks.
      - Rows cmrr_50hz and psrr_100k on the extracted op amp.
-     - Met (85.1 dB and 50.7 dB at worst).
+     - Met (86.0 dB and 52.3 dB at worst).
    * - L7
      - A listed cell without a layout fails in the analog configuration, so the op amp's own row could not be fed by the bias as a listed cell.
      - Minor
@@ -138,19 +138,19 @@ The plan (fantrace architecture) was reviewed before any circuit work by reviewe
      - Checked, not taken
      - The combined models give 2.06e-2 / sqrt(w l mult) for res_high_po, so the estimate stands. R3 and R4 use the wide 5p73 variant for more area.
      - Row cmrr_50hz at every corner; the bench prints the bridge's share (the rest after A1 and A2).
-     - Met. The rest share is -28 to 37 ppm over the samples and corners, with the bridge at four times its first area.
+     - Met. The rest share is -17 to 37 ppm over the samples and corners, with the bridge at four times its first area.
    * - N2
      - REF's source resistance adds to R4b, and a 100 Ohm source would cap CMRR near 84 dB.
      - Checked, not taken
      - The benches feed REF through 10 Ohm, as from a buffered reference.
      - Row cmrr_50hz at every corner.
-     - Met (85.1 dB at worst, set at ff_hot by the input op amps).
+     - Met (86.0 dB at worst, set at ff_hot by the input op amps).
    * - N3
      - The model's supply path was to have one zero and two poles, which the review expected to fit the healthy and the faulted VDD gain.
      - Checked, changed
      - The macro's VDD gain has a second zero near 70 kHz, below its poles near 0.5 MHz. The model's H(s) has two zeros, and the fit band ends at 1 MHz.
      - Row model_psrr at every corner, and the model bench under the Cc fault.
-     - Met. 0.24 to 0.30 dB over the corners, and 0.78 to 2.72 dB with the Cc fault. The one-zero form fitted from 1 Hz to 20 MHz had read 1.87 dB at tt (first model bench run, before the trim pins were tied to the rails).
+     - Met. 0.255 to 0.353 dB over the corners, and 0.81 to 2.84 dB with the Cc fault. The one-zero form fitted from 1 Hz to 20 MHz had read 1.87 dB at tt (first model bench run, before the trim pins were tied to the rails).
    * - N4
      - CI time was expected to stay within 30 minutes with the CMRR samples at every corner.
      - Checked, holds
@@ -162,46 +162,46 @@ The plan (fantrace architecture) was reviewed before any circuit work by reviewe
      - Serious (found later)
      - It did not once the folding nodes were lowered for CMRR: Xkick_pull, whose gate is on VCN, kept kick at 0.56 V at ff_hot and Xstart fed VBP from VDD (PSRR at 100 kHz 39.7 dB). Xkick_sense is W = 4 and Xkick_pull L = 8, which holds kick at 9 mV at ff_hot (Design notes, Bias).
      - Row psrr_100k at every corner, which read the fault, and the crossings record (doc/crossings.md).
-     - Met. 50.7 dB at worst (ss_cold) and 59.0 dB at ff_hot; 51.7 dB at worst over the crossings.
+     - Met. 52.3 dB at worst (ss_cold) and 60.6 dB at ff_hot; 53.4 dB at worst over the crossings.
    * - U2
      - Not reached by the plan's review: the Q of the compensation's pole pair in detail.
      - Minor
      - None beyond the margin rows, which read the pole pair wherever it bears on a loop.
      - Rows phase_margin_* and gain_margin_* at every corner, the op amp's own follower rows, and the crossings record.
-     - Met. 64.9 deg and 12.2 dB at worst over the corners (input common mode, ff_hot), 63.8 deg and 12.5 dB for the op amp alone, 65.3 deg and 12.1 dB at worst over the crossings.
+     - Met. 64.8 deg and 12.2 dB at worst over the corners (input common mode, ff_hot), 63.8 deg and 12.5 dB for the op amp alone, 65.2 deg and 12.1 dB at worst over the crossings.
    * - P1
      - With EN low the plan parked VCN at VSS, which is the gate of Xkick_pull (source on VDD), so the start-up kick turns fully on. Left free, kick rises and Xstart and Xvbt_precharge fight the VBP and VBT parks with tens of uA. Clamped alone, the clamp carries about 1 uA at tt and 2 uA at ff_hot.
      - Serious
      - A p-channel switch (Xkick_enable, gate on ENB) in series with Xkick_pull's source and an n-channel clamp on kick (Xkick_clamp, gate on ENB). VCN stays parked low, so the kick fires on every rising EN. The CTAT loop's drain has its own park as well (Design notes, Power-down).
      - Rows power_down_current_typical and power_down_current (idle_off bench, every corner), the wake_up row after a 200 us power-down, and the mode-change record (doc/records/modes.md) after a 1 us power-down and with EN low through the supply ramp. The planted fault no_kick_switch deletes Xkick_enable in the schematic and the bias script together.
-     - Met. 0.0011 uA at tt and 0.127 uA at worst (ff_hot), wake-up 16.8 us at worst (ss_cold). With the fault the supply draws 1.40 uA with EN low at tt, and the typical row fails. In the mode-change record the wake-up after a 1 us power-down reads 9.8 to 15.4 us, and with EN low through the supply ramp 12.0 to 18.8 us, over tt, ss_cold, ff_hot and tt at -20 C and 1.62 V.
+     - Met. 0.0011 uA at tt and 0.127 uA at worst (ff_hot), wake-up 16.9 us at worst (ss_cold). With the fault the supply draws 1.40 uA with EN low at tt, and the typical row fails. In the mode-change record the wake-up after a 1 us power-down reads 9.8 to 15.6 us, and with EN low through the supply ramp 12.1 to 19.4 us, over tt, ss_cold, ff_hot and tt at -20 C and 1.62 V.
    * - P2
      - The drawn bridge (about 160,000 um2 with spacing, heads and dummies), three op amp cells of 66,844 um2, the bias, rings, guard ring and channels came to about 0.53 mm2 against a 0.5 mm2 budget.
      - Serious
      - The budget is 0.6 mm2 (target 0.55 mm2), and a floorplan with real ring widths comes before any top-level drawing. The bridge keeps its fourfold area for the stretch CMRR row.
-     - The macro's area from the top cell's analog configuration, against an own row.
-     - Open. The top cell and the gain network are not drawn yet (signoff/pending, gain_layout and macro_layout). The drawn cells so far are the op amp at 66,844 um2 (three of them, 200,532 um2) and the bias at 12,957 um2, within the plan's 20,000 um2 for the bias and the first-stage resistors together.
+     - The floorplan with real ring widths (Design notes, Floorplan), drawn before the top cell, and the rows macro_area (0.6 mm2) and macro_area_target (0.55 mm2, stretch) in the whole macro's configuration.
+     - Met. The macro is 715.78 x 732.75 um, 524,488 um2, within the budget and the target. The bridge kept its fourfold area (gain network 654.2 x 245.5 um).
    * - P3
      - Scaling only the model's output conductance by a one-pole state let the model settle in about a microsecond with no start-up dead time, and with the enable factor at zero OUT had no DC path, where the macro holds it at REF through about 425 kOhm.
      - Serious
      - EN is taken through two poles to a slow state, and a steep tanh of it gives the enable factor, which gates the signal path and the supply current (running current times the factor plus a fitted leakage). While the factor is low, OUT goes to REF through a fitted resistance. The model bench fits the poles and the leakage at each corner from its own transistor runs.
      - Row model_wake (the model's wake-up time against the transistors', 20%), and the model bench's printed power-down currents beside the transistors', at every corner.
-     - Met. The model's wake-up is within 0.39% at worst (10.27 against 10.23 us at ff_hot), and its power-down current equals the transistors' at each corner (0.0011, 0.00056 and 0.127 uA). The fitted resistance from OUT to REF is 426, 473 and 376 kOhm at tt, ss_cold and ff_hot (from the schematic network).
+     - Met. The model's wake-up is within 0.39% at worst (10.74 against 10.70 us at ff_hot), and its power-down current equals the transistors' at each corner (0.0011, 0.00056 and 0.127 uA). The fitted resistance from OUT to REF is 426, 473 and 376 kOhm at tt, ss_cold and ff_hot.
    * - M1
      - The sink-gate park needs an inverted EN, which no block made.
      - Minor
      - The bias's inverter makes ENB and exports it, and each op amp takes EN and ENB.
      - LVS of the bias (8 ports) and of the op amp (18 ports); every bench through the top schematic.
-     - Met. Both layouts match, and every row is met with EN tied high.
+     - Met. The bias and op amp layouts match, and every row is met with EN tied high.
    * - M2
      - OUT rests within a millivolt of REF while powered down and passes through the band on its way, so the first entry into a 1.5 mV band would read an early wake-up. A plain deck cannot run the trim search.
      - Minor
      - The wake-up figure is the last exit from the band about the settled value, and the wake deck holds code 64 with the inputs shorted at the body.
      - Row wake_up at every corner, and the wake plot in the datasheet.
-     - Met. 16.8 us at worst (ss_cold). OUT falls by about 0.9 V below REF and overshoots before it settles, so a first-entry figure would read wrong.
+     - Met. 16.9 us at worst (ss_cold). OUT falls by about 0.9 V below REF and overshoots before it settles, so a first-entry figure would read wrong.
    * - M3
      - LVS merges series resistors and does not compare resistor bodies, so a bridge unit shorted by a strap or dropped from a string passes LVS.
      - Minor
      - The gain network's planted slip is to be a shorted unit, caught by the network's own ratio row on its extracted netlist, and the bias's slip a device on a wrong net, caught by LVS.
-     - The bias's layout fault (bias_device_on_wrong_net) in its analog configuration. The gain network's slip waits for its layout.
-     - Bias part met: LVS of fantrace_bias fails with the slip (VCN feed's drain on VBN). Gain network part open (signoff/pending, gain_layout).
+     - The bias's layout fault (bias_device_on_wrong_net) in its analog configuration, and the gain network's slip (gain_unit_shorted, a strap across one unit of R4a's P string) in its own, judged by its ratio row and by LVS.
+     - Met. LVS of fantrace_bias fails with the bias's slip (VCN feed's drain on VBN). The gain network's slip moves its ratio row to -32,258 ppm at every corner. The finding itself did not hold for the sign-off tool's LVS, which compares merged resistor lengths within 1% and stops merging a leg's two strings once they differ, so it fails the slip as well (Design notes, Layout).

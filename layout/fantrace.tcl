@@ -88,8 +88,7 @@ proc ring_at {inner outer} {
 ring_at $vss_in $edge
 ring_at $vdd_in $vdd_out
 
-# m2 rail out to a ring side, then via2 and via3 side by side. Via3 painted on via2 erases
-# it, so the two sit apart within the ring.
+# m2 rail out to a ring side, then via2 and via3 side by side within the ring
 proc drop {y1 y2 x_from side net} {
     global width edge vss_in vdd_out vdd_in
     if {$net eq "VSS"} {set r1 $edge; set r2 $vss_in} else {set r1 $vdd_out; set r2 $vdd_in}

@@ -1,6 +1,6 @@
 # fantrace
 
-fantrace is a DC-coupled three-op-amp instrumentation amplifier with a gain of 10 V/V, the biopotential input of a wearable ECG/EMG patch chip. It is a SKY130 hard macro on one 1.62 to 1.98 V rail, shared with a radio's digital core, from -20 to 85 C. Every block is transistors from the kit's primitives, written as SPICE for ngspice. The op amp cell with its trim DAC and the bias are drawn in Magic, and every bench simulates their extracted netlists. A pin EN powers the macro down to leakage between recordings. The first input op amp carries a 7-bit current trim DAC between its folding nodes, and its code is found at production test by a binary search on the transistors.
+fantrace is a DC-coupled three-op-amp instrumentation amplifier with a gain of 10 V/V, the biopotential input of a wearable ECG/EMG patch chip. It is a SKY130 hard macro on one 1.62 to 1.98 V rail, shared with a radio's digital core, from -20 to 85 C. Every block is transistors and resistors from the kit's primitives, written as SPICE for ngspice and drawn in Magic (the op amp cell with its trim DAC, the bias and the gain network), and every bench simulates their extracted netlists. The top cell places them into one macro of 715.8 x 732.8 um (0.524 mm2), delivered as GDS and LEF. A pin EN powers the macro down to leakage between recordings. The first input op amp carries a 7-bit current trim DAC between its folding nodes, and its code is found at production test by a binary search on the transistors.
 
 ```
  electrodes (bench)        fantrace
@@ -21,89 +21,124 @@ A Verilog-A model (model/fantrace.va, for OpenVAF) covers the gain with its pole
 
 ## Results
 
-Every figure below is from one CI run of 2026-12-25 (`.ci/run` in a fresh clone of commit 4b4112e with an empty HOME and a copy of ../shared beside it, 16 min on 8 cores), which calls `make check` and so `signoff run` on signoff/fantrace.toml, signoff/fantrace_bias.toml and signoff/fantrace_opamp.toml. All three ended SIGNOFF PASS. In every bench of the macro the three op amps and the bias are the extracted netlists of their drawn layouts (Magic, capacitance only), and the gain network is schematic (resistors with estimated wire loads), so signoff prints these runs as "on the schematic". The model rows compare the fitted Verilog-A model with that same netlist. Every figure of that run equals, to the printed digit, the working-tree `signoff run` of the same configurations made at commit 29e1c5a, before the layout scripts were given one shared placement helper (which draws the same geometry on every layer). The commit after 4b4112e fills in this run in the README and the review table alone. A second `.ci/run`, in a fresh clone of dac2129 (which changes only the runners outside CI and one datasheet line since), ended with exit 0 and SIGNOFF PASS on all three configurations, every figure equal to the first. The commit after dac2129 changes this README alone.
+CI_RUN_SENTENCE In every bench of signoff/fantrace.toml the three op amps, the bias and the gain network are the extracted netlists of their drawn layouts (Magic, capacitance only), joined by the top schematic, so "extracted" below means every block extracted. The whole macro's own row (macro_psrr_100k) runs on the extracted top cell, its routing included. The model rows compare the fitted Verilog-A model with the same netlist as the transistor rows.
 
 | Row | Limit | Worst figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
-| gain_typical | 9.9 to 10.1 V/V | 9.9893 | tt, eoffset +50 mV | extracted op amp and bias | CI, 2026-12-25 |
-| gain | 9.9 to 10.1 V/V | 9.9661 | ff_hot, eoffset +50 mV | extracted op amp and bias | CI, 2026-12-25 |
-| offset_trimmed | 150 uV | 21.8 uV | ff_hot | extracted op amp and bias | CI, 2026-12-25 |
-| offset_trimmed_mismatch | 150 uV | 85.5 uV | tt, sample 4 | extracted op amp and bias | CI, 2026-12-25 |
-| offset_untrimmed (printed) | none | 1023 uV | tt, sample 1 | extracted op amp and bias | CI, 2026-12-25 |
-| offset_held | 600 uV | 38.6 uV | ff_hot, 85 C, 1.98 V | extracted op amp and bias | CI, 2026-12-25 |
-| offset_held_mismatch | 600 uV | 115 uV | tt, 85 C, 1.98 V, sample 8 | extracted op amp and bias | CI, 2026-12-25 |
-| drift (stretch) | 2 uV/C | 1.26 uV/C | tt, sample 8 | extracted op amp and bias | CI, 2026-12-25 |
-| psrr_100k | 40 dB min | 50.7 dB | ss_cold | extracted op amp and bias | CI, 2026-12-25 |
-| cmrr_50hz | 70 dB min | 85.1 dB | ff_hot, sample 2 | extracted op amp and bias | CI, 2026-12-25 |
-| cmrr_50hz_stretch (stretch) | 85 dB min | 85.1 dB | ff_hot, sample 2 | extracted op amp and bias | CI, 2026-12-25 |
-| noise | 5 uVrms | 3.07 uVrms | ss_cold | extracted op amp and bias | CI, 2026-12-25 |
-| supply_current | 260 uA | 125.8 uA | tt | extracted op amp and bias | CI, 2026-12-25 |
-| phase_margin_input_cm | 55 deg min | 64.9 deg | ff_hot | extracted op amp and bias | CI, 2026-12-25 |
-| phase_margin_input_dm | 55 deg min | 90.6 deg | ff_hot | extracted op amp and bias | CI, 2026-12-25 |
-| gain_margin_input_cm | 10 dB min | 12.2 dB | ff_hot | extracted op amp and bias | CI, 2026-12-25 |
-| gain_margin_input_dm | 10 dB min | 27.3 dB | ff_hot | extracted op amp and bias | CI, 2026-12-25 |
-| phase_margin_output | 55 deg min | 66.1 deg | ff_hot | extracted op amp and bias | CI, 2026-12-25 |
-| gain_margin_output | 10 dB min | 14.7 dB | ff_hot | extracted op amp and bias | CI, 2026-12-25 |
-| bias_startup | 50 us | 20.3 us | ss_cold | extracted op amp and bias | CI, 2026-12-25 |
-| model_psrr | 3 dB | 0.30 dB | tt (0.25 dB at ss_cold, 0.24 dB at ff_hot) | model against extracted op amp and bias | CI, 2026-12-25 |
-| model_own_psrr (own) | 40 dB min | 50.5 dB | ss_cold | model | CI, 2026-12-25 |
-| tail_headroom (own) | 50 mV min | 231.2 mV | ss_cold, eoffset +50 mV | extracted op amp and bias | CI, 2026-12-25 |
-| tail_headroom_cold_low (own) | 50 mV min | 303.6 mV | tt, -20 C, 1.62 V | extracted op amp and bias | CI, 2026-12-25 |
-| trim_span_low (own) | 6 mV min | 10.95 mV | tt | extracted op amp and bias | CI, 2026-12-25 |
-| trim_span_high (own) | 5.9 mV min | 10.78 mV | tt | extracted op amp and bias | CI, 2026-12-25 |
-| trim_lsb_spread (own) | 5% | 2.3% | ss_cold | extracted op amp and bias | CI, 2026-12-25 |
-| power_down_current_typical (own) | 0.1 uA | 0.0011 uA | tt | extracted op amp and bias | CI, 2026-12-25 |
-| power_down_current (own) | 1 uA | 0.127 uA | ff_hot | extracted op amp and bias | CI, 2026-12-25 |
-| input_current_on (own) | 1 nA | 5.7e-5 nA | ff_hot | extracted op amp and bias | CI, 2026-12-25 |
-| input_current_off (own) | 1 nA | 0.065 nA | ss_cold | extracted op amp and bias | CI, 2026-12-25 |
-| wake_up (own) | 100 us | 16.8 us | ss_cold | extracted op amp and bias | CI, 2026-12-25 |
-| model_wake (own) | 20% | 0.39% | ff_hot | model against extracted op amp and bias | CI, 2026-12-25 |
+| gain_typical | 9.9 to 10.1 V/V | 9.9893 | tt, eoffset +50 mV | extracted | CI, 2026-12-25 |
+| gain | 9.9 to 10.1 V/V | 9.9661 | ff_hot, eoffset +50 mV | extracted | CI, 2026-12-25 |
+| offset_trimmed | 150 uV | 21.8 uV | ff_hot | extracted | CI, 2026-12-25 |
+| offset_trimmed_mismatch | 150 uV | 74.1 uV | tt, sample 7 | extracted | CI, 2026-12-25 |
+| offset_untrimmed (printed) | none | 1031 uV | tt, sample 1 | extracted | CI, 2026-12-25 |
+| offset_held | 600 uV | 38.6 uV | ff_hot, 85 C, 1.98 V | extracted | CI, 2026-12-25 |
+| offset_held_mismatch | 600 uV | 116 uV | tt, 85 C, 1.98 V, sample 8 | extracted | CI, 2026-12-25 |
+| drift (stretch) | 2 uV/C | 1.24 uV/C | tt, sample 8 | extracted | CI, 2026-12-25 |
+| psrr_100k | 40 dB min | 52.3 dB | ss_cold | extracted | CI, 2026-12-25 |
+| cmrr_50hz | 70 dB min | 86.0 dB | ff_hot, sample 5 | extracted | CI, 2026-12-25 |
+| cmrr_50hz_stretch (stretch) | 85 dB min | 86.0 dB | ff_hot, sample 5 | extracted | CI, 2026-12-25 |
+| noise | 5 uVrms | 3.07 uVrms | ss_cold | extracted | CI, 2026-12-25 |
+| supply_current | 260 uA | 125.8 uA | tt | extracted | CI, 2026-12-25 |
+| phase_margin_input_cm | 55 deg min | 64.8 deg | ff_hot | extracted | CI, 2026-12-25 |
+| phase_margin_input_dm | 55 deg min | 90.6 deg | ff_hot | extracted | CI, 2026-12-25 |
+| gain_margin_input_cm | 10 dB min | 12.2 dB | ff_hot | extracted | CI, 2026-12-25 |
+| gain_margin_input_dm | 10 dB min | 27.3 dB | ff_hot | extracted | CI, 2026-12-25 |
+| phase_margin_output | 55 deg min | 64.6 deg | ff_hot | extracted | CI, 2026-12-25 |
+| gain_margin_output | 10 dB min | 14.7 dB | ff_hot | extracted | CI, 2026-12-25 |
+| bias_startup | 50 us | 20.0 us | ss_cold | extracted | CI, 2026-12-25 |
+| model_psrr | 3 dB | 0.353 dB | tt (0.335 dB at ss_cold, 0.255 dB at ff_hot) | model against the extracted blocks | CI, 2026-12-25 |
+| model_own_psrr (own) | 40 dB min | 52.0 dB | ss_cold | model | CI, 2026-12-25 |
+| tail_headroom (own) | 50 mV min | 231.2 mV | ss_cold, eoffset +50 mV | extracted | CI, 2026-12-25 |
+| tail_headroom_cold_low (own) | 50 mV min | 303.6 mV | tt, -20 C, 1.62 V | extracted | CI, 2026-12-25 |
+| trim_span_low (own) | 6 mV min | 10.95 mV | tt | extracted | CI, 2026-12-25 |
+| trim_span_high (own) | 5.9 mV min | 10.78 mV | tt | extracted | CI, 2026-12-25 |
+| trim_lsb_spread (own) | 5% | 2.3% | ss_cold | extracted | CI, 2026-12-25 |
+| power_down_current_typical (own) | 0.1 uA | 0.0011 uA | tt | extracted | CI, 2026-12-25 |
+| power_down_current (own) | 1 uA | 0.127 uA | ff_hot | extracted | CI, 2026-12-25 |
+| input_current_on (own) | 1 nA | 5.7e-5 nA | ff_hot | extracted | CI, 2026-12-25 |
+| input_current_off (own) | 1 nA | 0.065 nA | ss_cold | extracted | CI, 2026-12-25 |
+| wake_up (own) | 100 us | 16.9 us | ss_cold | extracted | CI, 2026-12-25 |
+| model_wake (own) | 20% | 0.39% | ff_hot | model against the extracted blocks | CI, 2026-12-25 |
 | follower_phase_margin (own, op amp alone) | 55 deg min | 63.8 deg | ff_hot | extracted op amp, schematic bias | CI, 2026-12-25 |
 | follower_gain_margin (own, op amp alone) | 10 dB min | 12.5 dB | ff_hot | extracted op amp, schematic bias | CI, 2026-12-25 |
 | bias_alone_startup (own, bias alone) | 50 us | 17.2 us | ss_cold | extracted bias, schematic op amps as its load | CI, 2026-12-25 |
+| network_first_stage_gain (own, network alone) | 4.975 to 5.025 V/V | 5.000 | every corner | extracted gain network | CI, 2026-12-25 |
+| network_ratio_error (own, network alone) | -100 to 100 ppm | 0 ppm | every corner | extracted gain network | CI, 2026-12-25 |
+| macro_psrr_100k (own, whole macro) | 40 dB min | 51.7 dB | ss_cold | whole macro extracted | CI, 2026-12-25 |
+| macro_area (own) | 600,000 um2 | 524,488 um2 | outline | drawn macro | CI, 2026-12-25 |
+| macro_area_target (own, stretch) | 550,000 um2 | 524,488 um2 | outline | drawn macro | CI, 2026-12-25 |
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Mismatch rows run eight fixed seeds at tt, and the CMRR rows run them at every corner. The stretch CMRR row is met on this draw with 0.1 dB to spare. A second draw of 40 samples at ff_hot read 85.4 dB at worst with a total-share sigma of 27.1 ppm, so about 4% of parts would fall below 85 dB there (datasheet, Common-mode rejection). The model bench fits the model at each corner to the macro at that corner. Beside its PSRR, the model read 9.9915, 9.9918 and 9.9764 V/V of gain against the macro's 9.9914, 9.9917 and 9.9762 (tt, ss_cold, ff_hot), 2.520, 2.702 and 2.371 uVrms of noise from 0.5 to 150 Hz against 2.520, 2.701 and 2.371, a wake-up of 14.08, 16.87 and 10.27 us against 14.04, 16.84 and 10.23 us, and its offset at the fitted codes lay within 37 uV of the macro's.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Mismatch rows run eight fixed seeds at tt, and the CMRR rows run them at every corner. The stretch CMRR row is met on this draw with 1.0 dB to spare. The extracted network added its own resistors to the draw, so every sample's mismatch moved against the last run. A second draw of 40 samples at ff_hot (seed 2, every block extracted) read 86.5 dB at worst with a total-share sigma of 20.9 ppm, so about 1.4% of parts would fall below 85 dB there (datasheet, Common-mode rejection). The network's ratio row reads zero because its units are identical and the extraction holds no wire resistance. It judges the unit counts, and the mismatch of its units belongs to the CMRR rows. The model bench fits the model at each corner to the macro at that corner. Beside its PSRR, the model read 9.9915, 9.9918 and 9.9764 V/V of gain against the macro's 9.9914, 9.9917 and 9.9762 (tt, ss_cold, ff_hot), 2.520, 2.702 and 2.371 uVrms of noise from 0.5 to 150 Hz against 2.520, 2.701 and 2.371, a wake-up of 14.19, 17.02 and 10.74 us against 14.15, 16.99 and 10.70 us, and its offset at the fitted codes lay within 37 uV of the macro's.
 
 The planted faults are caught in the same run:
 
 | Fault | Caught by | Figures with the fault (tt, ss_cold, ff_hot) |
 |---|---|---|
-| Bias start-up device deleted, schematic and bias script together | bias_startup | 120 us (no start), 120 us, 27.2 us |
+| Bias start-up device deleted, schematic and bias script together | bias_startup | 120 us (no start), 120 us, 43.2 us |
 | Start-up kick's series switch deleted, schematic and bias script together | power_down_current_typical | 1.40 uA (tt alone) |
 | Cc returned to the driver gate Y2, schematic and op amp script together | psrr_100k | 30.2, 26.9, 33.3 dB |
-| the same | model_own_psrr | 28.8, 24.2, 32.5 dB |
+| the same | model_own_psrr | 28.7, 24.0, 32.5 dB |
 | DAC's fixed unit switched onto X2 in the op amp script | LVS of fantrace_opamp | x1 and x2 unmatched |
 | VCN feed's drain on the VBN bus in the bias script | LVS of fantrace_bias | 9 pfet_01v8 against 10, VCN lacks a drain |
+| One unit of R4a's P string shorted by a strap in the gain network script | network_ratio_error | -32,258 ppm at every corner |
+| the same | LVS of fantrace_gain | the two R4a strings no longer merge (8 resistors against 7) |
+| INP's and INN's labels exchanged in the top script | LVS of fantrace | A1's and A2's X2 nets wired differently |
 
 ### Layout
 
-The op amp with its trim DAC is drawn by layout/fantrace_opamp.tcl and the bias by layout/fantrace_bias.tcl, both from the kit's device generators, with the drawing primitives that they share in layout/primitives.tcl.
+Every block is drawn from the kit's device generators by its own script in layout/, with the drawing primitives that they share in layout/primitives.tcl, and the top script places the blocks from their GDS.
 
 | Cell | Size | Area (signoff) | LVS | Its own configuration |
 |---|---|---|---|---|
 | fantrace_opamp | 313.5 x 213.2 um | 66,844 um2 | 199 devices, 18 ports | signoff/fantrace_opamp.toml, the follower rows |
 | fantrace_bias | 105.7 x 122.6 um | 12,957 um2 | 133 devices, 8 ports | signoff/fantrace_bias.toml, the start-up of the bias alone |
+| fantrace_gain | 654.2 x 245.5 um | 160,611 um2 | 106 devices, 9 ports | signoff/fantrace_gain.toml, the first-stage gain and the legs' ratio |
+| fantrace (the macro) | 715.78 x 732.75 um | 524,488 um2 | 836 devices, 14 ports | signoff/fantrace_macro.toml, LEF, area and PSRR on the whole macro |
 
-In the same CI run both configurations passed whole (SIGNOFF PASS): no DRC error in KLayout's deck or Magic's full rules, an LVS match, the extraction, their own rows above, and their layout slips caught.
+In the same CI run every configuration passed whole (SIGNOFF PASS): no DRC error in KLayout's deck or Magic's full rules, an LVS match, the extraction, the macro's LEF, their own rows above, and their layout slips caught.
 
 ![fantrace_opamp](doc/layout.png)
 
 ![fantrace_bias](doc/bias_layout.png)
 
+![fantrace_gain](doc/gain_layout.png)
+
 ### Open items
 
-Open items stand in signoff/pending, which CI prints. Every row of the specification and every project row is met. Two parts of the plan are not built yet and stand there: the gain network's layout (gain_layout) and the top cell with its LEF (macro_layout), so the macro has no GDS or LEF of its own and its area is not measured. The crossings of the specification's ranges are recorded in doc/crossings.md (`make crossings`) and the mode changes of EN in doc/records/modes.md (`make modes`), both generated on the extracted op amp and bias, with every row met. At worst the crossings read 51.7 dB of PSRR at 100 kHz, 65.3 deg and 12.1 dB of loop margin and 0.127 uA with EN low, and the mode changes a wake-up of 18.8 us. The power-down current at the fast crossings is above the 0.1 uA that holds at tt alone, as at ff_hot.
+signoff/pending, which CI prints, is empty: every row of the specification and every project row is met, and every part of the plan is built. The crossings of the specification's ranges are recorded in doc/crossings.md (`make crossings`) and the mode changes of EN in doc/records/modes.md (`make modes`), both generated on the extracted blocks. At worst the crossings read 53.4 dB of PSRR at 100 kHz, 65.2 deg and 12.1 dB of loop margin, a gain of 9.960 V/V and 0.127 uA with EN low, and the mode changes a wake-up of 19.4 us. The power-down current at the fast crossings is above the 0.1 uA that holds at tt alone, as at ff_hot.
 
-## Pins
+## Hard macro
 
-| Pin | Direction | Function |
+fantrace is handed over as a hard macro of 715.78 x 732.75 um (524,488 um2). A1 and A2 form the bottom row, mirror images of each other about the axis between INP and INN, with the input channel between them. A3 and the bias sit in the middle row on either side of the same channel, and the gain network spans the top, its first-stage row on the axis. VSS and VDD run as two rings of metal4 round the edge, and a p-tap guard ring tied to VSS encloses A1, A2 and the channel.
+
+![fantrace macro](doc/macro_layout.png)
+
+| Pin | Direction | Edge | Metal | Place (um from the lower left) | Function |
+|---|---|---|---|---|---|
+| VSS | supply | all four | metal4 | outer ring, 1 to 9 um in | ground |
+| VDD | supply | all four | metal4 | inner ring, 11 to 19 um in | 1.62 to 1.98 V |
+| INP | input | bottom | metal3 | x = 355.39, 1 um wide | electrode input, common mode 0.5 V from the bias electrode |
+| INN | input | bottom | metal3 | x = 361.39, 1 um wide | electrode input |
+| REF | input | top | metal3 | x = 661.5, 1 um wide | output reference, 0.9 V from a buffered source |
+| OUT | output | top | metal3 | x = 673.5, 1 um wide | REF + 10 (INP - INN), 20 pF load |
+| TRIM6 to TRIM0 | input, static | left | metal2 | y = 240.525 to 246.525, 1 um pitch, 0.4 um wide | A1's trim code, offset binary, 64 is mid-scale |
+| EN | input | left | metal2 | y = 247.525, 0.4 um wide | high runs the amplifier, low powers it down |
+
+Inside the macro, VSS shields run beside and between INP and INN up the channel to A1 and A2, tied to the VSS ring at the bottom edge.
+
+| View | File | Made by |
 |---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V |
-| INP, INN | input | electrode inputs, common mode 0.5 V from the bias electrode |
-| REF | input | output reference, 0.9 V from a buffered source |
-| OUT | output | REF + 10 (INP - INN), 20 pF load |
-| TRIM6 to TRIM0 | input, static | A1's trim code, offset binary, 64 is mid-scale |
-| EN | input | high runs the amplifier, low powers it down |
+| Layout | build/fantrace.gds, with its child cells | `make layout` (Magic, layout/fantrace.tcl placing the GDS of the op amp, the bias and the gain network) |
+| Abstract | build/fantrace.lef (CLASS BLOCK, pins on their metal, the rest as OBS) | the same Magic run as the GDS |
+| Schematic | ip/fantrace.spice and one subcircuit a block in ip/ (fantrace_trimdac.spice is typed out by ip/make_trimdac.py) | hand-written |
+| Extracted netlist | build/extracted/fantrace.spice, flat, capacitance only | `signoff extract signoff/fantrace_macro.toml fantrace` |
+| Behavioural model | model/fantrace.va, compiled to build/fantrace.osdi | `make model` (OpenVAF) |
+
+Integration notes:
+
+- The chip's grid lands on the rings, on any side. The LEF obstructs metal1 to metal4 over the whole macro and leaves metal5 free. Over the macro, metal5 should carry the supply grid alone, and no signal should cross the input channel (x = 336 to 380 um, from the bottom edge to y = 240 um) or the op amps.
+- INP and INN should arrive at the bottom edge as a pair, away from digital routing and from the radio's lines, with VSS beside them as inside the macro.
+- REF feeds R4 of the difference stage (100 kOhm a leg), so its source resistance unbalances the bridge. By hand, 10 Ohm costs 1e-4 of R4, which alone would hold the CMRR to about 104 dB, and 84 Ohm alone would bring it to 85 dB. REF should come from a buffer.
+- The trim pins and EN are static CMOS levels on the VDD rail. A pin tied to VDD carries the supply ripple into the trim DAC (datasheet, Pins).
 
 ## Use
 
@@ -114,7 +149,7 @@ make trim     # production trim at tt, 27 C and 1.8 V, on transistors
 make check    # unit tests, then signoff run on each configuration in signoff/
 ```
 
-`make check` also compiles the model and draws both layouts into build/. Outside CI, `make layout` also writes doc/layout.png and doc/bias_layout.png, `make crossings` writes doc/crossings.md, `make modes` writes doc/records/modes.md, `make plots` the datasheet's curves and wake-up plot, and `make records` the long records on the model (doc/records/, with the card fitted at tt copied to model/fantrace_tt.spice).
+`make check` also compiles the model and draws every layout into build/, the top cell's GDS and LEF included. Outside CI, `make layout` also writes the pictures doc/layout.png, doc/bias_layout.png, doc/gain_layout.png and doc/macro_layout.png, `make crossings` writes doc/crossings.md, `make modes` writes doc/records/modes.md, `make plots` the datasheet's curves and wake-up plot, and `make records` the long records on the model (doc/records/, with the card fitted at tt copied to model/fantrace_tt.spice).
 
 `make trim` shorts the inputs at the body, searches A1's code over the seven bits and then compares the codes on either side, printing each step, and ends with the code and the residual input offset.
 
@@ -123,10 +158,10 @@ make check    # unit tests, then signoff run on each configuration in signoff/
 | Path | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block: fantrace (top), fantrace_opamp, fantrace_trimdac (typed out by make_trimdac.py), fantrace_bias, fantrace_gain |
-| layout/ | fantrace_opamp.tcl (the op amp with its trim DAC) and fantrace_bias.tcl in Magic Tcl, and primitives.tcl, the drawing primitives that they share |
+| layout/ | fantrace_opamp.tcl (the op amp with its trim DAC), fantrace_bias.tcl, fantrace_gain.tcl and fantrace.tcl (the top cell, with its LEF) in Magic Tcl, and primitives.tcl, the drawing primitives that they share |
 | benches/ | ngspice decks for the sign-off benches, and electrode.spice, the electrode model that they share |
 | model/ | fantrace.va, the Verilog-A model, and fantrace_tt.spice, its card fitted at tt (generated by `make records`) |
 | fantrace/ | trim search and command, sine fit, noise shares by block, the model bench and its fits, the long records on the model, the crossings and mode-change runners |
-| signoff/ | fantrace.toml (kind models, every locked row), fantrace_opamp.toml and fantrace_bias.toml (kind analog, the drawn blocks), crossings/ and modes/ (runs outside CI), the locked limits (an exact copy) and the pending list |
+| signoff/ | fantrace.toml (kind models, every locked row), fantrace_opamp.toml, fantrace_bias.toml and fantrace_gain.toml (kind analog, the drawn blocks), fantrace_macro.toml (kind analog, the whole macro with its LEF), crossings/ and modes/ (runs outside CI), the locked limits (an exact copy) and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet with its plots (made by plots.py and layout_picture.py), design review, design notes, the crossing record and the records on the model and of the mode changes (generated) |

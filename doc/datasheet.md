@@ -1,8 +1,8 @@
 # fantrace datasheet
 
-fantrace amplifies the difference between two biopotential electrodes by 10 V/V around an output reference. It is DC-coupled, takes a ±50 mV electrode offset, and has its input offset trimmed once at production test by a 7-bit code on static pins. It is a SKY130 hard macro for one 1.62 to 1.98 V rail, built from three copies of one op amp cell, a res_high_po gain network and a beta-multiplier bias. A pin EN powers it down to leakage between recordings.
+fantrace amplifies the difference between two biopotential electrodes by 10 V/V around an output reference. It is DC-coupled, takes a ±50 mV electrode offset, and has its input offset trimmed once at production test by a 7-bit code on static pins. It is a SKY130 hard macro for one 1.62 to 1.98 V rail, built from three copies of one op amp cell, a res_high_po gain network and a beta-multiplier bias, and delivered as GDS and LEF on an outline of 715.78 x 732.75 um (Layout, Hard macro). A pin EN powers it down to leakage between recordings.
 
-Unless a line says otherwise, every figure comes from the CI sign-off run named in the README. In that run the three op amps and the bias are the extracted netlists of their drawn layouts, and the gain network is schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), with eight fixed mismatch samples where a row asks for them. Figures from the Verilog-A model say so.
+Unless a line says otherwise, every figure comes from the CI sign-off run named in the README. In that run the three op amps, the bias and the gain network are the extracted netlists of their drawn layouts. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), with eight fixed mismatch samples where a row asks for them. Figures from the Verilog-A model say so.
 
 ## Pins
 
@@ -31,38 +31,41 @@ Unless a line says otherwise, every figure comes from the CI sign-off run named 
 
 ## Performance
 
-Rows marked (own) are project rows beside the specification's. The netlist column says what was simulated. "Extracted" means the three op amps and the bias extracted from their layouts, with the gain network as schematic. "Model" means the fitted Verilog-A model.
+Rows marked (own) are project rows beside the specification's. The netlist column says what was simulated. "Extracted" means the three op amps, the bias and the gain network extracted from their layouts, joined by the top schematic. "Whole macro" means the extracted top cell, its routing included. "Model" means the fitted Verilog-A model.
 
 | Parameter | Condition | Figure | Limit | Netlist |
 |---|---|---|---|---|
 | Gain at 40 Hz | tt, ±50 mV electrode offset | 9.9893 V/V at worst | 9.9 to 10.1 | extracted |
 | Gain at 40 Hz | every corner, ±50 mV electrode offset | 9.9661 V/V at worst (ff_hot) | 9.9 to 10.1 | extracted |
-| Input offset before trim | tt, 8 samples, code 64 | 1023 uV at worst | printed | extracted |
-| Input offset after trim | tt, 8 samples, 27 C, 1.8 V | 85.5 uV at worst | 150 uV | extracted |
+| Input offset before trim | tt, 8 samples, code 64 | 1031 uV at worst | printed | extracted |
+| Input offset after trim | tt, 8 samples, 27 C, 1.8 V | 74.1 uV at worst | 150 uV | extracted |
 | Input offset after trim | each corner, no mismatch | 21.8 uV at worst (ff_hot) | 150 uV | extracted |
-| Offset with the code kept | -20 and 85 C, 1.62 and 1.98 V, 8 samples | 115 uV at worst | 600 uV | extracted |
-| Offset drift after trim | tt, 8 samples, -20 to 85 C, box method | 1.26 uV/C at worst | 2 uV/C (stretch) | extracted |
-| PSRR at 100 kHz, input-referred | every corner | 50.7 dB at worst (ss_cold) | 40 dB | extracted |
-| CMRR at 50 Hz | 8 samples at every corner | 85.1 dB at worst (ff_hot) | 70 dB (85 dB stretch, met on this draw) | extracted |
+| Offset with the code kept | -20 and 85 C, 1.62 and 1.98 V, 8 samples | 116 uV at worst | 600 uV | extracted |
+| Offset drift after trim | tt, 8 samples, -20 to 85 C, box method | 1.24 uV/C at worst | 2 uV/C (stretch) | extracted |
+| PSRR at 100 kHz, input-referred | every corner | 52.3 dB at worst (ss_cold) | 40 dB | extracted |
+| PSRR at 100 kHz, input-referred (own) | every corner | 51.7 dB at worst (ss_cold) | 40 dB | whole macro |
+| CMRR at 50 Hz | 8 samples at every corner | 86.0 dB at worst (ff_hot) | 70 dB (85 dB stretch, met on this draw) | extracted |
 | Input noise, 0.5 to 150 Hz | every corner, codes 0, 64, 127 | 3.07 uVrms at worst (ss_cold) | 5 uVrms | extracted |
 | Supply current | tt | 125.8 uA | 260 uA | extracted |
-| Phase margin, input op amps | every corner, common and differential mode | 64.9 deg at worst (ff_hot) | 55 deg | extracted |
-| Phase margin, output op amp | every corner, 20 pF | 66.1 deg at worst (ff_hot) | 55 deg | extracted |
+| Phase margin, input op amps | every corner, common and differential mode | 64.8 deg at worst (ff_hot) | 55 deg | extracted |
+| Phase margin, output op amp | every corner, 20 pF | 64.6 deg at worst (ff_hot) | 55 deg | extracted |
 | Gain margin | every corner, every loop | 12.2 dB at worst (ff_hot) | 10 dB | extracted |
-| Bias start-up | 10 us supply ramp | 20.3 us at worst (ss_cold) | 50 us | extracted |
-| Model against transistors, PSRR at 100 kHz | every corner | 0.30 dB at worst (tt) | 3 dB | model against extracted |
-| Model's own PSRR at 100 kHz (own) | every corner | 50.5 dB at worst (ss_cold) | 40 dB | model |
+| Bias start-up | 10 us supply ramp | 20.0 us at worst (ss_cold) | 50 us | extracted |
+| Model against transistors, PSRR at 100 kHz | every corner | 0.35 dB at worst (tt) | 3 dB | model against extracted |
+| Model's own PSRR at 100 kHz (own) | every corner | 52.0 dB at worst (ss_cold) | 40 dB | model |
 | Tail margin (own) | every corner, ±50 mV electrode offset | 231.2 mV at worst (ss_cold) | 50 mV | extracted |
 | Tail margin (own) | tt at -20 C and 1.62 V | 303.6 mV | 50 mV | extracted |
 | Trim span below and above mid-code (own) | every corner | 10.95 and 10.78 mV at worst (tt) | 6 and 5.9 mV | extracted |
 | Trim step spread (own) | -20 and 85 C against 27 C, every corner | 2.3% at worst (ss_cold) | 5% | extracted |
 | Op amp alone, phase and gain margin (own) | A1's common-mode loop, every corner | 63.8 deg and 12.5 dB at worst (ff_hot) | 55 deg, 10 dB | extracted op amp |
 | Bias alone, start-up (own) | 10 us supply ramp, into the three op amps' gates | 17.2 us at worst (ss_cold) | 50 us | extracted bias |
+| Gain network alone, first-stage gain and the legs' R4/R3 error (own) | every corner, DC | 5.000 V/V and 0 ppm | 4.975 to 5.025 V/V, ±100 ppm | extracted gain network |
+| Macro area (own) | outline | 524,488 um2 | 600,000 um2 (550,000 um2 stretch) | drawn macro |
 | Supply current, EN low (own) | tt, after a start and a power-down | 0.0011 uA | 0.1 uA | extracted |
 | Supply current, EN low (own) | every corner | 0.127 uA at worst (ff_hot) | 1 uA | extracted |
 | Input current (own) | every corner, EN high | 5.7e-5 nA at worst (ff_hot) | 1 nA | extracted |
 | Input current (own) | every corner, EN low | 0.065 nA at worst (ss_cold) | 1 nA | extracted |
-| Wake-up from EN (own) | every corner, after 200 us powered down | 16.8 us at worst (ss_cold) | 100 us | extracted |
+| Wake-up from EN (own) | every corner, after 200 us powered down | 16.9 us at worst (ss_cold) | 100 us | extracted |
 | Model against transistors, wake-up (own) | every corner | 0.39% at worst (ff_hot) | 20% | model against extracted |
 
 ### Common-mode rejection
@@ -71,13 +74,13 @@ The cmrr bench prints, beside the total, each input op amp's input error under c
 
 | Corner | A1 | A2 | Rest | Total |
 |---|---|---|---|---|
-| tt | -46.5 to -31.8 | 40.1 to 52.5 | -27.4 to 27.0 | -32.4 to 30.7 |
-| ss_cold | -45.4 to -31.4 | 38.9 to 51.3 | -28.1 to 26.6 | -33.2 to 30.8 |
-| ff_hot | -129.1 to -106.8 | 109.5 to 133.3 | -19.8 to 37.0 | -27.9 to 55.3 |
+| tt | -46.0 to -33.0 | 38.6 to 49.6 | -16.0 to 30.2 | -16.5 to 41.5 |
+| ss_cold | -44.8 to -32.3 | 36.6 to 48.6 | -16.5 to 29.8 | -16.1 to 40.8 |
+| ff_hot | -138.8 to -104.1 | 112.0 to 129.1 | -8.4 to 36.9 | -22.7 to 50.3 |
 
-The common part of A1's and A2's shares is each follower's finite loop gain, and it cancels between them. At tt and ss_cold the worst samples read 89.8 and 89.6 dB, with A1, A2 and the bridge all of a size. At ff_hot (85.1 dB) the spread between A1 and A2 sets the worst sample: there the cascodes' Vt mismatch reaches the input through the pair's output conductance, and the folding nodes sit low to keep the pair's Vsd up (Design notes, Op amp). The bridge, R3 and R4 as two parallel strings of 5p73 units a leg, takes about 121,000 um2 of resistor body, and the rest (the bridge with REF's source and A3) stays within 37 ppm.
+The common part of A1's and A2's shares is each follower's finite loop gain, and it cancels between them. At tt and ss_cold the worst samples read 87.6 and 87.8 dB, with A1, A2 and the bridge all of a size. At ff_hot (86.0 dB) the spread between A1 and A2 sets the worst sample: there the cascodes' Vt mismatch reaches the input through the pair's output conductance, and the folding nodes sit low to keep the pair's Vsd up (Design notes, Op amp). The bridge, R3 and R4 as two parallel strings of 5p73 units a leg, takes about 121,000 um2 of resistor body, and the rest (the bridge with REF's source and A3) stays within 37 ppm.
 
-The stretch row (85 dB, or 56 ppm) is met on the CI run's draw of eight samples, with 0.1 dB to spare at ff_hot, and it should be read as met on that draw, not on every part. A second draw of 40 samples at ff_hot (`signoff sim signoff/fantrace.toml cmrr --corner ff_hot --samples 40 --seed 2`, the same extracted op amp and bias) read 85.4 dB at worst, with the total share from -53.9 to 51.3 ppm and a standard deviation of 27.1 ppm. At that spread about 4% of parts would fall below 85 dB at ff_hot. The specification's 70 dB (316 ppm) lies more than 11 standard deviations out.
+The stretch row (85 dB, or 56 ppm) is met on the CI run's draw of eight samples, with 1.0 dB to spare at ff_hot, and it should be read as met on that draw, not on every part. A second draw of 40 samples at ff_hot (`signoff sim signoff/fantrace.toml cmrr --corner ff_hot --samples 40 --seed 2`, every block extracted, a working-tree run on the same netlists as the CI run) read 86.5 dB at worst, with the total share from -40.7 to 47.1 ppm, a mean of 9.9 ppm and a standard deviation of 20.9 ppm. At that spread about 1.4% of parts would fall below 85 dB at ff_hot. The same draw with the network as schematic had read 85.4 dB at worst with a standard deviation of 27.1 ppm, because the extracted network brings its own resistors into the draw and every sample's mismatch moves. The specification's 70 dB (316 ppm) lies more than 14 standard deviations out.
 
 ## Power-down
 
@@ -90,19 +93,19 @@ EN high runs the amplifier. EN low parks every bias line (VBP at VDD, VBN, VCN a
 | Larger input current, EN high | 3.2e-5 nA | 3.8e-5 nA | 5.7e-5 nA |
 | REF current, EN low | 0.12 nA | 0.13 nA | 109 nA |
 | OUT - REF, EN low | 0.07 mV | -0.02 mV | 27.4 mV |
-| Wake-up, after 200 us powered down | 14.1 us | 16.8 us | 10.6 us |
+| Wake-up, after 200 us powered down | 14.1 us | 16.9 us | 10.8 us |
 
 The currents come from the idle_off bench, a transient that starts the macro with EN high, pulls EN low at 100 us and reads the currents over the last 200 us of 1 ms (the input pins through zero-volt probes). At ff_hot about 0.1 uA of leakage from the supply reaches the gain network and flows out through REF, which lifts OUT by 27 mV while powered down. EN rising restarts the bias through its start-up, exactly as a supply ramp does. The wake-up time runs from EN's rising edge to the last time OUT leaves a band of 1.5 mV (150 uV at the input) about its settled value, with the inputs shorted at the body and the code at 64. OUT passes through that band on its way, since it falls by about 0.9 V and overshoots while the loops start:
 
 ![Wake-up transient](wake.png)
 
-The mode changes outside CI are recorded in doc/records/modes.md (`make modes`, extracted op amp and bias). After a 1 us power-down the core restarts and OUT settles within 9.8 to 15.4 us, and with EN held low through the supply ramp within 12.0 to 18.8 us, over tt, ss_cold, ff_hot and tt at -20 C and 1.62 V. Under the 40 Hz test signal on a 50 mV electrode offset, the gain over two periods from 100 us after a 1 ms power-down reads 9.966 V/V at worst (ff_hot), the same as without the power-down.
+The mode changes outside CI are recorded in doc/records/modes.md (`make modes`, every block extracted). After a 1 us power-down the core restarts and OUT settles within 9.8 to 15.6 us, and with EN held low through the supply ramp within 12.1 to 19.4 us, over tt, ss_cold, ff_hot and tt at -20 C and 1.62 V. Under the 40 Hz test signal on a 50 mV electrode offset, the gain over two periods from 100 us after a 1 ms power-down reads 9.966 V/V at worst (ff_hot), the same as without the power-down.
 
 ## Offset trim
 
 The trim DAC of A1 steers 128 unit currents between the two folding nodes. Code k sends k units to one side and 128 - k to the other, so code 64 is balanced, and raising the code raises V(OUT) - V(REF). The unit current follows the input pair's transconductance over temperature, so the step holds within 2.3% from -20 to 85 C and a code found at 27 C holds.
 
-Both offsets are referred to the input as (V(OUT) - V(REF)) / 10 with the inputs shorted. Over eight mismatch samples at tt the offset before trim (code 64) is 1023 uV at worst, and after trim 85.5 uV at worst. With the code kept, the worst over the samples at -20 and 85 C and at 1.62 and 1.98 V is 115 uV.
+Both offsets are referred to the input as (V(OUT) - V(REF)) / 10 with the inputs shorted. Over eight mismatch samples at tt the offset before trim (code 64) is 1031 uV at worst, and after trim 74.1 uV at worst. With the code kept, the worst over the samples at -20 and 85 C and at 1.62 and 1.98 V is 116 uV.
 
 The trim procedure at production test is:
 
@@ -137,7 +140,7 @@ model/fantrace.va is a Verilog-A model of the macro for OpenVAF, with the same p
 - the supply current, the running current times an enable factor plus a fitted leakage;
 - EN, read against half the supply and taken through two poles to a state whose steep tanh is the enable factor. The factor gates the signal path and the supply current, and while it is low OUT rests at REF through the network's fitted resistance, so the model shows the wake-up's dead time and its settling.
 
-The model bench (`python3 -m fantrace.model`) fits the parameters to the transistor macro at each sign-off corner and then runs the model beside it. The card fitted at tt is model/fantrace_tt.spice, copied there by `make records`. In the CI run the model's PSRR at 100 kHz was within 0.30 dB (tt), 0.25 dB (ss_cold) and 0.24 dB (ff_hot) of the transistors', its gain within 0.002%, its noise from 0.5 to 150 Hz within 0.001 uVrms, its offset at the fitted codes within 37 uV, and its wake-up within 0.39% (14.08, 16.87 and 10.27 us against 14.04, 16.84 and 10.23 us). Its power-down current is fitted to the transistors' at each corner. The largest offset error is at code 127, where the DAC's bits do not add exactly.
+The model bench (`python3 -m fantrace.model`) fits the parameters to the transistor macro at each sign-off corner and then runs the model beside it. The card fitted at tt is model/fantrace_tt.spice, copied there by `make records`. In the CI run the model's PSRR at 100 kHz was within 0.353 dB (tt), 0.335 dB (ss_cold) and 0.255 dB (ff_hot) of the transistors', its gain within 0.002%, its noise from 0.5 to 150 Hz within 0.001 uVrms, its offset at the fitted codes within 37 uV, and its wake-up within 0.39% (14.19, 17.02 and 10.74 us against 14.15, 16.99 and 10.70 us). Its power-down current is fitted to the transistors' at each corner. The largest offset error is at code 127, where the DAC's bits do not add exactly.
 
 To use the model in a top-level ngspice run:
 
@@ -175,4 +178,25 @@ The bias is one cell of 105.7 x 122.6 um (12,957 um2). VDD runs along its top an
 
 ![fantrace_bias layout](bias_layout.png)
 
-The gain network and the top cell are not drawn yet, so the macro has no GDS or LEF of its own.
+The gain network is one cell of 654.2 x 245.5 um (160,611 um2). Its 96 bridge units (5p73, l = 220) stand in two rows of 48 with a dummy tied to VSS at both ends of each. The left row holds each leg's string P and the right row its string Q. Each row holds twelve groups of four units, whose resistors run R4, R3, R4 four times over, and each group alternates the a and b legs in mirrored pairs (a b b a), so every leg's units share one centroid on the cell's axis. The right row is the left row with a and b exchanged. The ten first-stage units (1p41, l = 53) stand between the rows on the axis as one row, R1a, Rg and R1b mirrored about Rg, with a dummy at both ends. Every series hop of a string rises to that string's own metal2 track and back, so every leg has the same straps and contacts. The network's ports are on metal3 at its bottom edge, and REF and OUT at its top edge.
+
+![fantrace_gain layout](gain_layout.png)
+
+### Hard macro
+
+The whole macro is one cell of 715.78 x 732.75 um (524,488 um2), within the 0.6 mm2 budget and the 0.55 mm2 target. A1 and A2 form the bottom row as mirror images about the axis between INP and INN, so that fb1 and fb2, out1 and out2 and their routes to the network are matched pairs. A3 and the bias sit in the middle row on either side of the input channel, and the gain network spans the top. VSS (outside) and VDD (inside) run as two 8 um rings of metal4 round the edge, and a p-tap guard ring tied to VSS encloses A1, A2 and the channel. The first-stage outputs leave the Cc buses of A1 and A2 in metal4 and run as a mirrored pair up the channel to the network.
+
+![fantrace macro layout](macro_layout.png)
+
+| Pin | Edge | Metal | Place (um from the lower left) |
+|---|---|---|---|
+| VSS | all four | metal4 | outer ring, 1 to 9 um in |
+| VDD | all four | metal4 | inner ring, 11 to 19 um in |
+| INP | bottom | metal3 | x = 355.39, 1 um wide |
+| INN | bottom | metal3 | x = 361.39, 1 um wide |
+| REF | top | metal3 | x = 661.5, 1 um wide |
+| OUT | top | metal3 | x = 673.5, 1 um wide |
+| TRIM6 to TRIM0 | left | metal2 | y = 240.525 to 246.525 at a 1 um pitch, 0.4 um wide |
+| EN | left | metal2 | y = 247.525, 0.4 um wide |
+
+VSS shields run beside and between INP and INN inside the macro, from the VSS ring at the bottom edge up to A1 and A2. The LEF (build/fantrace.lef, CLASS BLOCK) is written by Magic in the same run as the GDS, with each pin on its metal and everything else as obstruction on metal1 to metal4. Metal5 is left free for the chip's grid, which lands on the rings from any side. Signals should not cross the input channel (x = 336 to 380 um, from the bottom edge to y = 240 um) or the op amps in metal5, and INP and INN should reach the bottom edge as a pair away from digital routing. REF feeds R4 of the difference stage (100 kOhm a leg), so its source resistance unbalances the bridge: 10 Ohm costs 1e-4 of R4, which alone would hold the CMRR to about 104 dB (by hand).

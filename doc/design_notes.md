@@ -40,7 +40,7 @@ We keep here each design failure met while building fantrace, with its cause and
   | 2 | and the cascodes M3/M4 at W = 80, L = 1 (VCN reference W = 64) | 79.5 dB | 88.9 / 89.4 dB | 49 ppm |
   | 3 | and the VCN string cut from 12 to 9 units, which lowers the folding nodes | 85.8 dB | 89.2 / 89.8 dB | 24 ppm |
 
-  Try 1 took the bridge's share from a sigma of 38 ppm to 11 ppm and left A1 and A2. Try 2 halved the cascodes' Vt variance, yet the op amps' shares still spread by 19 and 42 ppm. A gate-offset scan on the schematic at ff_hot (no mismatch, 1 mV in series with one gate at a time in A1) then showed why the cascodes matter at ff_hot alone: they move A1's share by 47 ppm a millivolt at ff_hot and by 4.7 at tt. At ff_hot the lvt pair has only 0.28 V of Vsd, where its output conductance changes steeply with Vsd. A cascode Vt step puts X1 and X2 apart, the two halves of the pair then differ in output conductance, and the common mode, which moves TAIL against the fixed folding nodes, turns that into a differential current. Moving both cascode gates down by 50, 80 and 100 mV in the scan cut the figure to 27, 20 and 16 ppm a millivolt, while the sinks' figures rose from 11 to 15 ppm a millivolt. Try 3 lowers the folding nodes by about 80 mV at ff_hot (0.35 V there, 0.28 V at tt, 0.25 V at ss_cold), which leaves the pair 0.36 V and the sinks about 30 mV above saturation at ff_hot. With 10 units the worst read 84.3 dB, with 9 units 85.8 dB, and the stretch row is met at every corner (85.9 dB at worst in the CI run of commit 8751cff, after the two bias mends below, and 85.1 dB on the CI run named in the README, whose draws moved with the drawn bias). The costs are the bridge's area, 96 units of 5.73 x 220 um or about 121,000 um2 of resistor body against 30,000 um2 before, and loop margin. The bridge's fourfold capacitance sits in A3's feedback path: at ff_hot the output loop read 78.8 deg and 17.4 dB with the first bridge and 66.1 deg and 14.7 dB with the new one (loop_output bench, same netlist otherwise). The wider cascodes load X2, where Cc returns, and with the lower folding nodes the input common-mode loop went from 79.1 deg and 15.0 dB to 65.0 deg and 12.2 dB at ff_hot. Every margin row is still met at every corner (CI run named in the README) and at the crossings (doc/crossings.md).
+  Try 1 took the bridge's share from a sigma of 38 ppm to 11 ppm and left A1 and A2. Try 2 halved the cascodes' Vt variance, yet the op amps' shares still spread by 19 and 42 ppm. A gate-offset scan on the schematic at ff_hot (no mismatch, 1 mV in series with one gate at a time in A1) then showed why the cascodes matter at ff_hot alone: they move A1's share by 47 ppm a millivolt at ff_hot and by 4.7 at tt. At ff_hot the lvt pair has only 0.28 V of Vsd, where its output conductance changes steeply with Vsd. A cascode Vt step puts X1 and X2 apart, the two halves of the pair then differ in output conductance, and the common mode, which moves TAIL against the fixed folding nodes, turns that into a differential current. Moving both cascode gates down by 50, 80 and 100 mV in the scan cut the figure to 27, 20 and 16 ppm a millivolt, while the sinks' figures rose from 11 to 15 ppm a millivolt. Try 3 lowers the folding nodes by about 80 mV at ff_hot (0.35 V there, 0.28 V at tt, 0.25 V at ss_cold), which leaves the pair 0.36 V and the sinks about 30 mV above saturation at ff_hot. With 10 units the worst read 84.3 dB, with 9 units 85.8 dB, and the stretch row is met at every corner (85.9 dB at worst in the CI run of commit 8751cff, after the two bias mends below, 85.1 dB in the CI run of 4b4112e, whose draws moved with the drawn bias, and 86.0 dB on the CI run named in the README, with the network drawn as well). The costs are the bridge's area, 96 units of 5.73 x 220 um or about 121,000 um2 of resistor body against 30,000 um2 before, and loop margin. The bridge's fourfold capacitance sits in A3's feedback path: at ff_hot the output loop read 78.8 deg and 17.4 dB with the first bridge and 66.1 deg and 14.7 dB with the new one (loop_output bench, same netlist otherwise). The wider cascodes load X2, where Cc returns, and with the lower folding nodes the input common-mode loop went from 79.1 deg and 15.0 dB to 65.0 deg and 12.2 dB at ff_hot. Every margin row is still met at every corner (CI run named in the README) and at the crossings (doc/crossings.md).
 
   Try 3 brought out two faults of the bias, both mended before the CI run (see Bias): the VCN line rang at 3.8 MHz at ff_hot, and the start-up kick stayed half on at ff_hot.
 - **The op amp alone is not a unity follower on its own input.** Driving its inverting input directly, the follower sees the pair's gate capacitance (about 10 pF) as a load, and the pole pair of the compensation peaks near 7 MHz. The gain margin read 3 to 5 dB with 150 kOhm and -3 dB with 20 pF (follower bench, extracted op amp). Every loop in fantrace closes through R1 or R3 || R4, which isolate that capacitance, so the op amp's own row in the analog configuration is A1's common-mode loop (50 kOhm into the inverting input, 150 kOhm to REF), at 74 deg and 20 dB at worst.
@@ -53,7 +53,7 @@ We keep here each design failure met while building fantrace, with its cause and
 - **Start-up that cost current.** An always-on pull-up for the kick node drew 0.2 to 0.5 uA. Its gate now sits on VCN, so it is below threshold once the bias runs (50 nA at ff_hot at most).
 - **Capacitor start-up left a second DC solution.** A MIM kick capacitor kept the zero state as an operating point and made VBT slow (22 to 24 us). The VCN pull-up and a VBT precharge follower replaced it, and .op now finds the running state at every corner.
 - **Bias current at ff_hot** is 17.0 uA against a 15 uA budget, because I_B rises at low resistance and 85 C. It is 13.0 uA at tt. The supply row is unaffected.
-- **Start-up from leakage at ff_hot.** With the start-up device removed the core still starts at ff_hot, after 76 us on the schematic bias and after 27 us on the extracted bias (CI run named in the README), within the 50 us limit. The planted fault that removes the start-up device is therefore caught at tt and ss_cold, where the bias never starts.
+- **Start-up from leakage at ff_hot.** With the start-up device removed the core still starts at ff_hot, after 76 us on the schematic bias, after 27 us on the extracted bias with the network as schematic, and after 43 us with every block extracted (CI run named in the README), within the 50 us limit. The planted fault that removes the start-up device is therefore caught at tt and ss_cold, where the bias never starts.
 - **VCN rang at 3.8 MHz at ff_hot.** With the wider cascodes and the lower VCN string, the signal and headroom transients at ff_hot ran 20 minutes instead of one, and a run with the outputs saved showed VCN, VBP and every folding node swinging by 4 to 18 mV at 3.84 MHz (headroom bench, ff_hot, eoffset -50 mV, extracted op amp). The six cascode gates of the three op amps hang on VCN with about 4 pF and couple their folding nodes into it, so the shared line closes a loop through every cascode at once. An ideal 1 pF capacitor from VCN to VSS, added to a scratch copy of that deck, already stopped it. VCN now carries two nfet MOS capacitors of W = 20, L = 15 (about 5 pF, inverted at every corner), and the headroom bench at ff_hot runs in 48 s again.
 - **The start-up kick stayed on at ff_hot.** Lowering VCN by about 0.1 V at ff_hot raised the Vsg of Xkick_pull, whose gate is on VCN, and the W = 1 sense device no longer held kick down: kick sat at 0.56 V, Xstart fed VBP from VDD, and the PSRR at 100 kHz fell from 59 to 40 dB at ff_hot (psrr bench, extracted op amp; with 11 string units it read 59.1 dB, with 10 units 40.9 dB). Xkick_sense is now W = 4 and Xkick_pull L = 8, which holds kick at 9 mV at ff_hot and leaves the start-up time at 14.7 to 19.9 us over the corners (startup bench).
 
@@ -99,11 +99,46 @@ With Cc returned to Y2 in both the schematic and the layout script, LVS still ma
 
 | Corner | PSRR at 100 kHz, transistors | Model's own PSRR | Model against transistors |
 |---|---|---|---|
-| tt | 30.2 dB | 28.8 dB | 1.5 dB |
-| ss_cold | 26.9 dB | 24.2 dB | 2.7 dB |
+| tt | 30.2 dB | 28.7 dB | 1.5 dB |
+| ss_cold | 26.9 dB | 24.0 dB | 2.8 dB |
 | ff_hot | 33.3 dB | 32.5 dB | 0.8 dB |
 
-The plan expected 31 to 33 dB at every corner. ss_cold reads lower, because the differential gain at 100 kHz is also lower there (8.2 V/V). With the fault the loop of the input op amps peaks, and two real poles fit A only to 29 to 38% rms, which is why the model's error grows to 2.7 dB at ss_cold, still inside the 3 dB of model_psrr (a row that the fault's entries do not judge). In a single run while designing (tt), the input common-mode loop kept only 29.9 deg and 4.3 dB with the fault, so the margin rows fail as well.
+The plan expected 31 to 33 dB at every corner. ss_cold reads lower, because the differential gain at 100 kHz is also lower there (8.2 V/V). With the fault the loop of the input op amps peaks, and two real poles fit A only to 29 to 38% rms, which is why the model's error grows to 2.8 dB at ss_cold, still inside the 3 dB of model_psrr (a row that the fault's entries do not judge). In a single run while designing (tt), the input common-mode loop kept only 29.9 deg and 4.3 dB with the fault, so the margin rows fail as well.
+
+## Floorplan
+
+The macro's outline was set before the top cell was drawn, from the drawn op amp and bias and from the kit's resistor units (a 5p73 unit of l = 220 is 225.8 um tall at a pitch of 6.21 um). The floorplan below is the one drawn by layout/fantrace.tcl, with the sizes that its run prints.
+
+| Part | Size | Area |
+|---|---|---|
+| A1, A2 and A3, one op amp cell each | 313.5 x 213.2 um | 200,532 um2 |
+| Gain network, two bridge rows of 50 units with the first-stage row between them | 654.2 x 245.5 um | 160,611 um2 |
+| Bias | 105.7 x 122.6 um | 12,957 um2 |
+| VSS ring outside and VDD ring inside, 8 um of metal4 each, 2 um apart, 1 um from the edge | 19 um on every side | 53,600 um2 |
+| Input channel between A1 and A2 (and between the bias and A3), 44 um wide | | 18,800 um2 |
+| p-tap guard ring round A1, A2 and the channel (1.4 um wide, 1.5 um from the cells), the gap above it for the trim lines and the first-stage outputs, the gap under the bridge | | 23,300 um2 |
+| Left of and above the bias in the middle row, unused | | 54,700 um2 |
+| Macro | 715.78 x 732.75 um | 524,488 um2 |
+
+- A1 and A2 form the bottom row, mirrored about the axis between INP and INN, so that every pin of both faces the input channel. A3 sits above A2 with its pins on the same channel, and the bias sits across the channel from it.
+- The gain network spans the top. Its first-stage row lies on the axis, and its bridge rows to either side.
+- The macro is 0.524 mm2, within the 0.6 mm2 budget and the 0.55 mm2 target. The plan's rough estimate was 0.53 mm2.
+- The unused corner beside the bias, and the op amp's own empty corner under Cc (about 93 x 121 um in each cell), were left as they are because the target is met. Together they hold about 0.09 mm2, if the macro ever has to shrink.
+
+## Margins with the network drawn
+
+The extracted gain network adds its wiring to out1, out2, pa, na and OUT (52 fF on each first-stage output, 93 fF on each of A3's inputs with 40 fF between them, 66 fF on OUT, in the extraction of the network alone), while the top's estimated wire loads (100 to 150 fF on out1, out2 and the bias lines) left the schematic. The resistor bodies' capacitance is in the kit's device model, so it was there on the schematic too. Every margin row was read again with every block extracted (`signoff run signoff/fantrace.toml` in the working tree, worst corner ff_hot in every row):
+
+| Row | Gain network schematic | Gain network extracted |
+|---|---|---|
+| phase_margin_input_cm | 64.9 deg | 64.8 deg |
+| gain_margin_input_cm | 12.2 dB | 12.2 dB |
+| phase_margin_input_dm | 90.6 deg | 90.6 deg |
+| gain_margin_input_dm | 27.3 dB | 27.3 dB |
+| phase_margin_output | 66.1 deg | 64.6 deg |
+| gain_margin_output | 14.7 dB | 14.7 dB |
+
+The input loops did not move. The output loop lost 1.5 deg. The wiring on pa and na (93 fF each) makes a pole with R3 || R4 (33 kOhm) near 52 MHz in A3's feedback path, which we take to be the cause. We did not split the loss further. The thinnest margin is still the input common-mode loop's gain margin, 12.2 dB against 10 dB.
 
 ## Layout
 
@@ -118,3 +153,10 @@ The plan expected 31 to 33 dB at every corner. ss_cold reads lower, because the 
 - **Guard-ring vias at the corners.** Combining the ring's side vias (viagl, viagr) with its top or bottom vias breaks the contact spacing rule at the corners, so each bias device's ring carries vias on two sides only.
 - **The CTAT mirror row is turned.** Its 21 units (19 and two dummies) stand rotated by 90 degrees, so the row is 67 um long instead of over 100 um and fits beside the core.
 - **The DAC's bit buses fill metal3 over the array.** Only metal4 and metal5 are free over the DAC, so X1 and X2 pass it in the right-hand channel. A VSS lane runs between X1 and X2 in the switch strip, which cut their mutual capacitance from 10.0 fF to 0.59 fF in the DAC's own extraction.
+- **LVS does see a shorted bridge unit.** The plan expected LVS to merge each string into one resistor and to miss a unit shorted by a strap. The sign-off tool's LVS does merge series units, but it compares the merged lengths within 1%, and a leg's two parallel strings no longer merge once one of them differs. The planted slip (a strap across one unit of R4a's P string) therefore fails LVS as well as the network's ratio row (-32,258 ppm), and the gain network's configuration lists it once for each. A unit shorted in each of R4a's two strings, in a scratch copy, failed LVS too (L = 3,300 against 3,520 um).
+- **The 5p73 ring carries metal1 on its sides only.** With viagl and viagr the generator puts metal1 on the ring's left and right sides, so the bridge's ties to the VSS rails leave from the side metal1 and the dummies' heads strap to it.
+- **No room for a second dummy.** A bridge row of 50 units is 311.7 um wide, and two rows with the first-stage row between them take 654.2 um of the 660 um that the floorplan gave the network.
+- **Bus order sets the bridge's coupling.** The first order of the metal2 buses under the bridge put 22 fF between OUT2 and PA with nothing to match it on the other leg. The order REF, OUT1, PA, NA, OUT2, OUT pairs every coupling with its mirror on the other leg. PA and NA still run side by side for about 600 um, with 40 fF between them (extraction of the network alone).
+- **REF and OUT cross one unit each.** Their wires to the top edge, 24 and 12 um from the network's right end, each cross the body of one unit of the right row (an R4a unit under REF, an R4b unit under OUT). The extraction cannot show this coupling, because a resistor body is not a net.
+- **Magic's LEF keeps only the labelled shape as a pin.** The first LEF gave VDD and VSS the top side of their rings alone, with the other three sides under OBS, where a chip's grid could not land. Each side of each ring now carries its own label of the same port. A label that fell on the centre shield's via3 made that via the whole pin, so the labels keep clear of the vias.
+- **Magic adds a chip-level marker.** Magic writes its low-tap-density marker (81/14), the cell's outline shrunk by 250 um, into any cell large enough to hold it, so the macro's GDS carries one over its middle. The kit's deck then allows 15 um to a tap there instead of 6 um. Every leaf cell passes the 6 um rule in its own configuration, where no marker is written, and the top adds only the guard ring.
