@@ -21,7 +21,7 @@ A Verilog-A model (model/fantrace.va, for OpenVAF) covers the gain with its pole
 
 ## Results
 
-CI_RUN_SENTENCE In every bench of signoff/fantrace.toml the three op amps, the bias and the gain network are the extracted netlists of their drawn layouts (Magic, capacitance only), joined by the top schematic, so "extracted" below means every block extracted. The whole macro's own row (macro_psrr_100k) runs on the extracted top cell, its routing included. The model rows compare the fitted Verilog-A model with the same netlist as the transistor rows.
+Every figure below is from one CI run of 2026-12-25 (`.ci/run` in a fresh clone of commit 913b78a with an empty HOME and a copy of ../shared beside it, 26 min on 8 cores), which calls `make check` and so `signoff run` on every configuration in signoff/: fantrace, fantrace_bias, fantrace_gain, fantrace_macro and fantrace_opamp. All five ended SIGNOFF PASS. Every figure of the models configuration equals, to the printed digit, the working-tree run at commit e78605e that the design notes quote. The commit after 913b78a fills in this run in the README alone. In every bench of signoff/fantrace.toml the three op amps, the bias and the gain network are the extracted netlists of their drawn layouts (Magic, capacitance only), joined by the top schematic, so "extracted" below means every block extracted. The whole macro's own row (macro_psrr_100k) runs on the extracted top cell, its routing included. The model rows compare the fitted Verilog-A model with the same netlist as the transistor rows.
 
 | Row | Limit | Worst figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
@@ -129,7 +129,7 @@ Inside the macro, VSS shields run beside and between INP and INN up the channel 
 |---|---|---|
 | Layout | build/fantrace.gds, with its child cells | `make layout` (Magic, layout/fantrace.tcl placing the GDS of the op amp, the bias and the gain network) |
 | Abstract | build/fantrace.lef (CLASS BLOCK, pins on their metal, the rest as OBS) | the same Magic run as the GDS |
-| Schematic | ip/fantrace.spice and one subcircuit a block in ip/ (fantrace_trimdac.spice is typed out by ip/make_trimdac.py) | hand-written |
+| Schematic | ip/fantrace.spice and one subcircuit a block in ip/ | hand-written, except fantrace_trimdac.spice, which ip/make_trimdac.py types out |
 | Extracted netlist | build/extracted/fantrace.spice, flat, capacitance only | `signoff extract signoff/fantrace_macro.toml fantrace` |
 | Behavioural model | model/fantrace.va, compiled to build/fantrace.osdi | `make model` (OpenVAF) |
 
