@@ -107,9 +107,8 @@ proc drop {y1 y2 x_from side net} {
 }
 
 # SUPPLY DROPS
-set x_a1_outer $x_a1
 set x_a2_outer [expr {$width - $x_a1}]
-foreach side {left right} x [list $x_a1_outer $x_a2_outer] {
+foreach side {left right} x [list $x_a1 $x_a2_outer] {
     drop [expr {$y_a + [lindex $rail_vss 0]}] [expr {$y_a + [lindex $rail_vss 1]}] $x $side VSS
     drop [expr {$y_a + [lindex $rail_vdd 0]}] [expr {$y_a + [lindex $rail_vdd 1]}] $x $side VDD
 }
@@ -124,7 +123,7 @@ foreach side {left right} x [list $x_g [expr {$x_g + $w_gain}]] {
 }
 
 # GUARD RING
-# p-tap, licon and mcon in separate strips, since contacts of neighbouring planes may not overlap
+# p-tap under licon and mcon, which run as separate strips
 proc guard_side {x1 y1 x2 y2} {
     rect psd $x1 $y1 $x2 $y2
     rect li $x1 $y1 $x2 $y2
