@@ -108,7 +108,7 @@ The plan (fantrace architecture) was reviewed before any circuit work by reviewe
      - Serious
      - The bench holds copies of M7 of its own, biased from the nets vbp, vdd and each op amp's TAIL, and reads their margin. No bench reads a device inside the op amp, and the noise shares fold each DAC into its op amp.
      - Rows tail_headroom and tail_headroom_cold_low on the extracted op amp.
-     - Met on the extracted op amp and bias. 231.2 mV at ss_cold and 303.6 mV at tt, -20 C, 1.62 V. On the schematic the new figures equal the old ones at all three corners.
+     - Met on the extracted blocks. 231.2 mV at ss_cold and 303.6 mV at tt, -20 C, 1.62 V. On the schematic the new figures equal the old ones at all three corners.
    * - L4
      - A fault patched into the schematic alone moves nothing once every bench simulates the extracted op amp.
      - Serious

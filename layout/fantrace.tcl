@@ -218,7 +218,8 @@ foreach net {VBP VBN VCN VBT EN ENB} {
 }
 
 # TRIM AND EN PINS
-# On m2 at the left edge, across the gap to A1's trim tracks and the EN track
+# On m2 at the left edge, across the gap to A1's trim tracks and to the EN track of the
+# bias lines, which already runs past the gap
 set k 0
 foreach net {T6 T5 T4 T3 T2 T1 T0 EN} {
     set y [expr {$y_gap + 1.5 + $k * $track}]
@@ -228,8 +229,6 @@ foreach net {T6 T5 T4 T3 T2 T1 T0 EN} {
     if {$net ne "EN"} {
         vline m3 $x [expr {$y_a + $opamp_pin($net)}] $y
         stub [expr {$y_a + $opamp_pin($net)}] [expr {$axis - $half_channel}] $x
-    } else {
-        vline m3 $x [expr {$y_a + $opamp_pin(EN)}] [expr {$y_b + $bias_pin(EN)}]
     }
     set pin_y($net) $y
     incr k
