@@ -21,7 +21,7 @@ A Verilog-A model (model/fantrace.va, for OpenVAF) covers the gain with its pole
 
 ## Results
 
-Every figure below is from one CI run of 2026-12-25 (`.ci/run` in a fresh clone of commit 913b78a with an empty HOME and a copy of ../shared beside it, 26 min on 8 cores), which calls `make check` and so `signoff run` on every configuration in signoff/: fantrace, fantrace_bias, fantrace_gain, fantrace_macro and fantrace_opamp. All five ended SIGNOFF PASS. Every figure of the models configuration equals, to the printed digit, the working-tree run at commit e78605e that the design notes quote. The commit after 913b78a fills in this run in the README alone. The one after that changes two comments and one variable of layout/fantrace.tcl and remakes the INP/INN slip's patch against it: the rebuilt GDS has no shape different from the CI run's (KLayout XOR on every layer), and `signoff run signoff/fantrace_macro.toml` on it ended SIGNOFF PASS with the same figures and the slip caught. A second `.ci/run`, in a fresh clone of 846da08 (that change and the README), ended with exit 0 after 24 min, SIGNOFF PASS on all five configurations and every figure equal to the first. The commit after 846da08 changes this README alone. In every bench of signoff/fantrace.toml the three op amps, the bias and the gain network are the extracted netlists of their drawn layouts (Magic, capacitance only), joined by the top schematic, so "extracted" below means every block extracted. The whole macro's own row (macro_psrr_100k) runs on the extracted top cell, its routing included. The model rows compare the fitted Verilog-A model with the same netlist as the transistor rows.
+Every figure below is from one CI run of 2026-12-25 (`.ci/run` in a fresh clone of commit 913b78a with an empty HOME and a copy of ../shared beside it, 26 min on 8 cores), which calls `make check` and so `signoff run` on every configuration in signoff/: fantrace, fantrace_bias, fantrace_gain, fantrace_macro and fantrace_opamp. All five ended SIGNOFF PASS. Every figure of the models configuration equals, to the printed digit, the working-tree run at commit e78605e that the design notes quote. The commit after 913b78a fills in this run in the README alone. The one after that changes two comments and one variable of layout/fantrace.tcl and remakes the INP/INN slip's patch against it: the rebuilt GDS has no shape different from the CI run's (KLayout XOR on every layer), and `signoff run signoff/fantrace_macro.toml` on it ended SIGNOFF PASS with the same figures and the slip caught. A second `.ci/run`, in a fresh clone of 846da08 (that change and the README), ended with exit 0 after 24 min, SIGNOFF PASS on all five configurations and every figure equal to the first. A third `.ci/run`, in a fresh clone of 7688375 (the top script draws its EN track once, with no shape changed, and one review row reworded), ended with exit 0 after 23 min, SIGNOFF PASS on all five configurations and every figure equal to the first. The commit after 7688375 changes this README alone. In every bench of signoff/fantrace.toml the three op amps, the bias and the gain network are the extracted netlists of their drawn layouts (Magic, capacitance only), joined by the top schematic, so "extracted" below means every block extracted. The whole macro's own row (macro_psrr_100k) runs on the extracted top cell, its routing included. The model rows compare the fitted Verilog-A model with the same netlist as the transistor rows.
 
 | Row | Limit | Worst figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
