@@ -24,9 +24,11 @@ Xelectrode_inn celln inn electrode noisy=0
 Vref refdrive 0 {vref}
 Rref refdrive ref 10
 Cload out 0 20p
+Cflag_p loffp 0 100f
+Cflag_n loffn 0 100f
 
 * MACRO AT MID-CODE
-Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 vdd fantrace
+Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 vdd 0 loffp loffn fantrace
 
 .control
 set num_threads=1

@@ -22,13 +22,15 @@ Xelectrode_inn celln inn electrode
 Vref refdrive 0 {vref}
 Rref refdrive ref 10
 Cload out 0 20p
+Cflag_p loffp 0 100f
+Cflag_n loffn 0 100f
 
 * TRIM CODE OF A1
 * Codes 0, 64 and 127 need only two levels: TRIM6 alone, and TRIM5 to TRIM0 together.
 Vtrim6 trim6 0 {vdd}
 Vtrim_low trim_low 0 0
 
-Xdut vdd 0 inp inn ref out trim6 trim_low trim_low trim_low trim_low trim_low trim_low vdd fantrace
+Xdut vdd 0 inp inn ref out trim6 trim_low trim_low trim_low trim_low trim_low trim_low vdd 0 loffp loffn fantrace
 
 .control
 set num_threads=1

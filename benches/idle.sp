@@ -3,9 +3,14 @@ fantrace idle current bench
 .include electrode.spice
 
 .param eoffset=0
+.param lead_off=0
 
 * SUPPLY
 Vsupply vdd 0 pwl(0 0 10u {vdd})
+
+* LEAD-OFF DETECTION
+* LOEN static, on the supply ramp when lead_off=1
+Vloen loen 0 pwl(0 0 10u {vdd * lead_off})
 
 * ELECTRODES
 Vbody bodydrive 0 {vcm}
@@ -21,9 +26,11 @@ Xelectrode_inn celln inn electrode
 Vref refdrive 0 {vref}
 Rref refdrive ref 10
 Cload out 0 20p
+Cflag_p loffp 0 100f
+Cflag_n loffn 0 100f
 
 * MACRO AT MID-CODE
-Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 vdd fantrace
+Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 vdd loen loffp loffn fantrace
 
 .control
 set num_threads=1

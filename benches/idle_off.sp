@@ -3,6 +3,7 @@ fantrace power-down current bench
 .include electrode.spice
 
 .param eoffset=0
+.param lead_off=0
 
 * SUPPLY
 Vsupply vdd 0 pwl(0 0 10u {vdd})
@@ -11,6 +12,10 @@ Vsupply vdd 0 pwl(0 0 10u {vdd})
 * From the chip's core through 1 kOhm: high with the supply, low from 100 us
 Ven endrive 0 pwl(0 0 10u {vdd} 100u {vdd} 100.01u 0)
 Ren endrive en 1k
+
+* LEAD-OFF DETECTION
+* LOEN static, on the supply ramp when lead_off=1
+Vloen loen 0 pwl(0 0 10u {vdd * lead_off})
 
 * ELECTRODES
 * Zero-volt probes at the pins carry the input currents.
@@ -29,9 +34,11 @@ Vprobe_inn lead_inn inn 0
 Vref refdrive 0 {vref}
 Rref refdrive ref 10
 Cload out 0 20p
+Cflag_p loffp 0 100f
+Cflag_n loffn 0 100f
 
 * MACRO AT MID-CODE
-Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 en fantrace
+Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 en loen loffp loffn fantrace
 
 .control
 set num_threads=1

@@ -29,6 +29,7 @@ XA2 vdd 0 inn fb2 out2 vbp vbn vcn vbt vdd 0 0 0 0 0 0 vdd enb fantrace_opamp
 XA3 vdd 0 pa na drive vbp vbn vcn vbt vdd 0 0 0 0 0 0 vdd enb fantrace_opamp
 XGAIN out1 out2 fb1 fb2 pa na ref out 0 fantrace_gain
 XBIAS vdd 0 vbp vbn vcn vbt vdd enb fantrace_bias
+XLEADOFF vdd 0 inp inn loffp loffn vbp vdd 0 fantrace_leadoff
 
 Cw_vbp vbp 0 150f
 Cw_vbn vbn 0 150f

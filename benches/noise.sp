@@ -3,6 +3,7 @@ fantrace noise bench
 .include electrode.spice
 
 .param eoffset=0
+.param lead_off=0
 .param electrode_noisy=0
 .param trim_msb=1 trim_low=0
 
@@ -10,6 +11,9 @@ fantrace noise bench
 
 * SUPPLY
 Vsupply vdd 0 {vdd}
+
+* LEAD-OFF DETECTION
+Vloen loen 0 {vdd * lead_off}
 
 * ELECTRODES
 Vbody bodydrive 0 {vcm}
@@ -25,13 +29,15 @@ Xelectrode_inn celln inn electrode noisy={electrode_noisy}
 Vref refdrive 0 {vref}
 Rref refdrive ref 10
 Cload out 0 20p
+Cflag_p loffp 0 100f
+Cflag_n loffn 0 100f
 
 * TRIM CODE OF A1
 * Codes 0, 64 and 127 need only two levels: TRIM6 alone, and TRIM5 to TRIM0 together.
 Vtrim6 trim6 0 {vdd * trim_msb}
 Vtrim_low trim_low 0 {vdd * trim_low}
 
-Xdut vdd 0 inp inn ref out trim6 trim_low trim_low trim_low trim_low trim_low trim_low vdd fantrace
+Xdut vdd 0 inp inn ref out trim6 trim_low trim_low trim_low trim_low trim_low trim_low vdd loen loffp loffn fantrace
 
 .control
 set num_threads=1
@@ -43,6 +49,13 @@ let headroom_vbp = v(vdd) - v(xdut.vbp)
 let level_vbn = v(xdut.vbn)
 if headroom_vbp < 0.3 or level_vbn < 0.3
   echo bias did not start
+  quit 1
+end
+
+* LEAD-OFF SOURCES
+* With LOEN high each source lifts its input by I (Rs + Rp), about 3 mV.
+if v(loen) > v(vdd) / 2 and v(inn) - v(body) < 1e-3
+  echo the lead-off sources are off
   quit 1
 end
 noise v(out, ref) vcell_inp dec 200 0.5 150 1

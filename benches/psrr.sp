@@ -21,10 +21,12 @@ Xelectrode_inn celln inn electrode
 Vref refdrive 0 {vref}
 Rref refdrive ref 10
 Cload out 0 20p
+Cflag_p loffp 0 100f
+Cflag_n loffn 0 100f
 
 * MACRO AT MID-CODE
 * The trim pins hang on the supply node, so they carry the supply ripple as the chip's own pins would.
-Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 vdd fantrace
+Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 vdd 0 loffp loffn fantrace
 
 .control
 set num_threads=1
