@@ -44,7 +44,7 @@ Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 en loen loffp loffn fantrace
 set num_threads=1
 * Trapezoidal steps ring on the floating nodes of the parked macro by tens of nA
 option method=gear
-save v(vdd) i(vsupply) i(vprobe_inp) i(vprobe_inn) i(vref) v(out) v(ref) v(xdut.vbp) v(xdut.vbn) v(xdut.vcn) v(xdut.vbt)
+save v(vdd) i(vsupply) i(vprobe_inp) i(vprobe_inn) i(vref) v(out) v(ref) v(loffp) v(loffn) v(xdut.vbp) v(xdut.vbn) v(xdut.vcn) v(xdut.vbt)
 tran 0.1u 1m 0 1u
 
 * BIAS CHECK, EN HIGH
@@ -97,6 +97,8 @@ end
 let idd_off = idd_second * 1e6
 let iref_off = abs(mean(i(vref) * window_off) / mean(window_off)) * 1e9
 let out_off = (v(out)[last] - v(ref)[last]) * 1e3
+let flags_off = vecmax(window_off * (v(loffp) + v(loffn)))
+echo "flags_off_v = $&flags_off"
 echo "idd_off_ua = $&idd_off"
 echo "iref_off_na = $&iref_off"
 echo "out_off_mv = $&out_off"

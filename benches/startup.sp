@@ -3,9 +3,14 @@ fantrace bias start-up bench
 .include electrode.spice
 
 .param eoffset=0
+.param lead_off=0
 
 * SUPPLY
 Vsupply vdd 0 pwl(0 0 10u {vdd})
+
+* LEAD-OFF DETECTION
+* LOEN static, on the supply ramp when lead_off=1
+Vloen loen 0 pwl(0 0 10u {vdd * lead_off})
 
 * ELECTRODES
 Vbody bodydrive 0 {vcm}
@@ -25,12 +30,19 @@ Cflag_p loffp 0 100f
 Cflag_n loffn 0 100f
 
 * MACRO AT MID-CODE
-Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 vdd 0 loffp loffn fantrace
+Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 vdd loen loffp loffn fantrace
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.vbp) v(xdut.vbn) v(xdut.vcn) v(xdut.vbt)
+save v(vdd) v(xdut.vbp) v(xdut.vbn) v(xdut.vcn) v(xdut.vbt) v(loffp) v(loffn)
 tran 50n 120u 0 50n
+
+* FLAGS THROUGH THE RAMP
+let flag_peak = vecmax(v(loffp))
+if vecmax(v(loffn)) > flag_peak
+  let flag_peak = vecmax(v(loffn))
+end
+echo "flag_peak_v = $&flag_peak"
 
 * BIAS CHECK
 * A bias that is off or still moving at the end has not settled within the window, so

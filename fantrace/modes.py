@@ -12,6 +12,12 @@ BUILD = pathlib.Path("build/modes")
 CASES = (
     ("wake", ("tt", "ss_cold", "ff_hot", "tt_cold_low")),
     ("signal_wake", ("tt", "ss_cold", "ff_hot")),
+    ("leadoff", ("tt", "ss_cold", "ff_hot", "tt_cold_low")),
+    ("leadoff_both", ("tt", "ss_cold", "ff_hot")),
+    ("leadoff_toggle", ("tt", "ss_cold", "ff_hot")),
+    ("leadoff_wake", ("tt", "ss_cold", "ff_hot")),
+    ("idle_off", ("tt", "ss_cold", "ff_hot")),
+    ("startup", ("tt", "ss_cold", "ff_hot")),
 )
 
 
@@ -29,6 +35,11 @@ def write(found, minutes):
         "1 us power-down, and EN held low through the supply ramp. The signal bench "
         "through a power-down parks the macro for 1 ms under the 40 Hz test signal and "
         "fits the gain over two periods from 100 us after EN rises. "
+        "The lead-off cases open and close each lead in turn (CI's leadoff bench) and both "
+        "together, raise and lower LOEN while the macro records with 51 kOhm || 47 nF in "
+        "INP's lead, wake the macro with INP's lead already off, power it down with LOEN "
+        "high (the idle_off bench, whose power-down rows run with LOEN high), and ramp the "
+        "supply with LOEN high (the startup bench). "
         f"The whole run took {minutes:.1f} min.",
         "",
         "## Results",
