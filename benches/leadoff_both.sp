@@ -58,7 +58,9 @@ let half = v(vdd)[last] / 2
 let open = (time ge 4e-3) * (time lt 10e-3)
 let raised_p = open * (v(loffp) gt half)
 let raised_n = open * (v(loffn) gt half)
-if vecmax((time lt 4e-3) * (v(loffp) + v(loffn))) > half
+let before = time lt 4e-3
+let flags_before = vecmax(before * (v(loffp) + v(loffn)))
+if flags_before > half
   echo a flag is high with both leads on
   quit 1
 end
@@ -80,7 +82,8 @@ let out = v(out) - v(ref)
 let reference = out[vecmax((time lt 4e-3) * index)]
 let closed = time ge 10e-3
 let away = ((abs(out - reference) gt 1.5e-3) + (v(loffp) gt half) + (v(loffn) gt half)) gt 0
-if vecmax(away * (time ge 20e-3)) > 0
+let tail = time ge 20e-3
+if vecmax(away * tail) > 0
   echo the leads did not release within the window
   quit 1
 end

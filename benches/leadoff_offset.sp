@@ -6,8 +6,9 @@ fantrace lead-off offset bench
 Vsupply vdd 0 pwl(0 0 10u {vdd})
 
 * LOEN
-* Low until 3 ms, then high
-Vloen loen 0 pwl(0 0 3m 0 3.001m {vdd})
+* Low until 15 ms, once the charge that the op amps' start puts on the electrodes has
+* gone, then high
+Vloen loen 0 pwl(0 0 15m 0 15.001m {vdd})
 
 * ELECTRODES
 * INP's lead carries 51 kOhm || 47 nF more than INN's.
@@ -39,7 +40,7 @@ Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 vdd loen loffp loffn fantrace
 .control
 set num_threads=1
 save v(vdd) v(out) v(ref) v(inp) v(inn) v(xdut.vbp) v(xdut.vbn)
-tran 10u 19m 0 10u
+tran 10u 31m 0 10u
 
 * BIAS CHECK
 let last = length(time) - 1
@@ -51,12 +52,12 @@ if headroom_vbp < 0.3 or level_vbn < 0.3
 end
 
 * OFFSET STEP
-* Input-referred means over 2 to 3 ms with LOEN low and 18 to 19 ms with it high, five
+* Input-referred means over 14 to 15 ms with LOEN low and 30 to 31 ms with it high, five
 * time constants of the electrode and the imbalance after the step. The sources must
 * show at the inputs, or the step would read zero.
 let out = (v(out) - v(ref)) / 10
-let before = (time ge 2e-3) * (time lt 3e-3)
-let after = time ge 18e-3
+let before = (time ge 14e-3) * (time lt 15e-3)
+let after = time ge 30e-3
 let offset_low = mean(out * before) / mean(before)
 let offset_high = mean(out * after) / mean(after)
 let lift = (mean(v(inn) * after) / mean(after) - mean(v(inn) * before) / mean(before)) * 1e3

@@ -52,7 +52,9 @@ end
 * stays low throughout.
 let index = vector(length(time))
 let half = v(vdd)[last] / 2
-if vecmax((time lt 1e-3) * (v(loffp) + v(loffn))) > half or vecmax(v(loffn)) > half
+let parked_flags = vecmax((time lt 1e-3) * (v(loffp) + v(loffn)))
+let other_flag = vecmax(v(loffn))
+if parked_flags > half or other_flag > half
   echo a flag rose while EN was low or on the lead that is on
   quit 1
 end
