@@ -66,6 +66,17 @@ We keep here each design failure met while building fantrace, with its cause and
 - **OUT swings far on wake-up.** When EN rises, OUT runs to about 0.9 V below REF and then 0.8 V above it before it settles, about 13 us after the edge at tt (wake bench, schematic). On the extracted op amp and bias the overshoot is 0.25 V (wake plot in the datasheet). It passes through the band on the way, so the wake-up figure is the last exit from the band and not the first entry.
 - **The start-up fault patch no longer applied.** Opening Xkick_pull's source changed the line beside Xstart, so the planted patch that deletes Xstart was made again, now against the schematic and the bias script together.
 
+## Lead-off detection
+
+The figures of this section come from scratch runs of the bias and the lead-off block alone (schematics, the sign-off tool's models and .spiceinit) and from `signoff sim` runs of the whole macro with the lead-off block as its schematic and every other block extracted, as each note says.
+
+- **The sources' share of I_B.** A copy of the bias mirror at L = 16 (W = 8, like the mirror's own L = 2 device) carried 268, 206 and 361 nA at tt, ss_cold and ff_hot against I_B of 2519, 1892 and 3440 nA, a ratio of 0.1066, 0.1090 and 0.1049 (scratch run). A six-to-one nfet mirror and a nine-to-one pfet mirror of the source's own unit then give 5.09, 3.81 and 6.95 nA into 0.5 V, inside the 3 to 8 nA row with 0.8 nA to spare at ss_cold and 1.0 nA at ff_hot. Each source still gives 5.06 nA at 0.75 VDD (tt), so it stays saturated up to the threshold.
+- **Hysteresis by switching the threshold chattered.** The first comparators took their reference from one of two divider taps (18/24 and 17/24 of VDD), chosen by pfet switches driven by the flag. On a slow ramp of INP the flag rose and fell three times within 1 us at tt, and the hysteresis read zero at tt and ss_cold (83 mV at ff_hot). The flag's rising edge couples through the gate of the switch that turns off into the threshold node, which lifts the threshold above the input that had just crossed it. The comparators now have cross-coupled loads four times their diode loads and a single tap at 18/24: the rising threshold is 0.770, 0.768 and 0.770 VDD and the hysteresis 70, 58 and 79 mV at tt, ss_cold and ff_hot, with one clean edge each way (scratch run, INP ramped at 1.6 V/ms). With loads 2.5 times the diodes the hysteresis was 32 mV at ss_cold, too close to the 30 mV aim.
+- **A flag pulse on every enable.** With the divider cut at its top, the threshold started from VSS when LOEN rose, and the second stage started in its lead-off state, so both flags went high for about 1 us (scratch run). The divider's switch now sits at its foot, so an idle string rests at VDD and the threshold falls from above, and the second stage is driven from the side of the pair that stays high while the lead is on and while the stage is unbiased.
+- **Flags high while the bias starts.** With LOEN tied high, the flags rose to 0.9 to 1.4 V for about 2 us during the 10 us supply ramp (startup bench at tt with lead_off=1, 1.35 V; scratch runs at every corner), and would have done the same for the bias's start-up time after every rising EN. Until VBP runs the second stages have no load current, and their pfets' drain junctions and leakage pull lead_off up with VDD. A 20 nA copy of the sources' mirror (ready) now releases a pull-down (hold) on both second-stage outputs only once the mirror runs. ready is reset while the block is off and carries a MOS capacitor to VSS, because on its own it rose to half of VDD by coupling during the ramp and released hold too early. The flags now peak at 32, 50 and 9 mV through the ramp and at 35, 23 and 41 uV when EN rises with both leads on (scratch runs at tt, ss_cold and ff_hot), and at 50 mV in the startup bench at ss_cold with lead_off=1.
+- **The electrodes settle from the op amps' start for about 15 ms.** When the op amps start, their input gates put charge on both electrodes, which relaxes through Rp Cp (2.9 ms) and, on INP's side of the offset decks, through the 51 kOhm || 47 nF imbalance (2.4 ms). With +50 mV on INP's electrode the charge is unequal, and the first enable deck, which raised LOEN at 3 ms, read a 2.2 mV input-referred step that did not return when LOEN fell (2.0 mV). The input difference was still moving from 45 to 50 mV over the first 10 ms. The offset and enable decks now switch LOEN at 15 and 20 ms. The offset step then reads 0.254 mV at tt, the 5 nA times 51 kOhm of the estimate (leadoff_offset bench; 0.305 mV with LOEN raised at 3 ms), and the enable deck reads 0.259 mV up and 0.006 mV back.
+- **Both leads off together leave OUT near REF.** With both leads open, both inputs rise toward VDD together, so OUT barely moves and the release is the flags' fall alone, 9 us at tt (leadoff_both deck, modes configuration). The sign-off tool took that figure for one printed in the wrong unit, and the deck lists it as printed (as_printed).
+
 ## Benches and measurement
 
 - **A dead bias voided the start-up row instead of failing it.** The start-up bench first quit without a figure when the bias never started, and the sign-off tool counts a run with no value as an error, not as a miss, so the planted fault that removes the start-up device was not caught. The bench now prints the length of its window (120 us) as the settling time when a line is off or still moving at the end, which fails the row. The other benches still print nothing on a dead bias.
