@@ -64,6 +64,7 @@ We keep here each design failure met while building fantrace, with its cause and
 - **The parked op amps settle slowly.** Parking GS and the tail drags the floating folding nodes and the sinks' middle nodes down to about -0.15 V, from where they creep back over milliseconds through leakage alone. The supply current moves by a few percent over the idle_off window, so the deck asks its two halves to agree within 5% or within 5 nA, which is 5% of the limit at tt.
 - **Figures far below their limits.** The input currents read about 1e-5 nA with EN high on the schematic, and the sign-off tool refused them as "not measured", taking a figure so far below its unit for a missing prefix. The bench lists its current figures as printed as they are (as_printed).
 - **OUT swings far on wake-up.** When EN rises, OUT runs to about 0.9 V below REF and then 0.8 V above it before it settles, about 13 us after the edge at tt (wake bench, schematic). On the extracted op amp and bias the overshoot is 0.25 V (wake plot in the datasheet). It passes through the band on the way, so the wake-up figure is the last exit from the band and not the first entry.
+- **REF carries the drivers' leakage.** With EN low at ff_hot, 107.9 nA leaves through REF and OUT rests 27.1 mV above it. A scratch copy of the idle_off deck put zero-volt probes on each block's supply and on every pin between the op amps and the gain network, and saved the drivers' device currents (`signoff sim` of that copy with `--corner ff_hot --schematic`). The current is the subthreshold leakage of M8 in each op amp. Y2 is parked within 1.1 uV of VDD, yet M8, an lvt pfet of W = 40 and L = 1 with 1.05 V across it, still passes 36.2 to 36.4 nA. M9, its gate parked at VSS, sinks 0.09 nA, and the drain junctions of M8 and M9 carry 0.003 and 0.015 nA. Each op amp therefore drives 36.0 to 36.1 nA into its output, and the three currents flow through the network to REF, which leaves out1, out2 and OUT 14.3, 22.3 and 27.1 mV above REF. The op amps' inputs take under 0.1 nA each. The same leakage is 108 nA of the 125.5 nA that the supply delivers at ff_hot, where each op amp draws 40.2 to 40.3 nA and the bias 4.8 nA. At tt M8 passes 0.13 nA and OUT rests 0.07 mV above REF. With every block extracted, the same probes read 36.5 nA from each op amp, 109.3 nA through REF and 27.4 mV on OUT. The power-down rows are met, so nothing was changed.
 - **The start-up fault patch no longer applied.** Opening Xkick_pull's source changed the line beside Xstart, so the planted patch that deletes Xstart was made again, now against the schematic and the bias script together.
 
 ## Benches and measurement
