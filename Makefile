@@ -19,7 +19,8 @@ trim: $(VENV)/ready
 	@cat $(TRIM_RUN)/tt_temp_27*_vdd_1.8/command.log
 
 # UNIT TESTS
-test: $(VENV)/ready
+# The views test reads the macro's LEF, so the layout is drawn before the tests run.
+test: $(VENV)/ready build/fantrace.lef
 	python3 -m pytest -q -p no:cacheprovider tests
 
 # GENERATED NETLISTS

@@ -131,6 +131,7 @@ Inside the macro, VSS shields run beside and between INP and INN up the channel 
 | Abstract | build/fantrace.lef (CLASS BLOCK, pins on their metal, the rest as OBS) | the same Magic run as the GDS |
 | Schematic | ip/fantrace.spice and one subcircuit a block in ip/ | hand-written, except fantrace_trimdac.spice, which ip/make_trimdac.py types out |
 | Extracted netlist | build/extracted/fantrace.spice, flat, capacitance only | `signoff extract signoff/fantrace_macro.toml fantrace` |
+| Verilog (ports only) | ip/fantrace.v, module fantrace with VDD and VSS under USE_POWER_PINS | hand-written, and tests/test_views.py checks that its ports, the LEF's pins and the subcircuit's ports are one set |
 | Behavioural model | model/fantrace.va, compiled to build/fantrace.osdi | `make model` (OpenVAF) |
 
 Integration notes:
