@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import matplotlib
@@ -7,11 +8,11 @@ import numpy as np
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
-RUN = "build/signoff/fantrace.sim.curves/spec/curves/tt"
-MODEL_RUN = "build/signoff/fantrace.sim.model/spec/model/tt"
-WAKE_RUN = "build/signoff/fantrace.sim.wake/spec/wake/tt"
+CORNER = "tt"
+RUN = f"build/signoff/fantrace.sim.curves/spec/curves/{CORNER}"
+MODEL_RUN = f"build/signoff/fantrace.sim.model/spec/model/{CORNER}"
+WAKE_RUN = f"build/signoff/fantrace.sim.wake/spec/wake/{CORNER}"
 OUTPUT = "doc"
-NOTE = "extracted op amp and fitted model, tt"
 
 
 def read(run, name, columns=2):
@@ -24,9 +25,36 @@ def read(run, name, columns=2):
     return data.T
 
 
+# Netlists as signoff lists them in the run's cells.spice
+def simulated(run, model=False):
+    path = os.path.join(run, "cells.spice")
+    if not os.path.isfile(path):
+        sys.exit(f"plots: {path} is missing; run the curves and wake benches first")
+    with open(path) as handle:
+        text = handle.read()
+    blocks = {}
+    for name, kind in re.findall(r"^\* (\w+)(, [^\n]*)?$", text, flags=re.MULTILINE):
+        if not re.search(rf"^\.subckt {name}\s", text, flags=re.MULTILINE | re.IGNORECASE):
+            continue
+        if kind not in ("", ", extracted by Magic"):
+            sys.exit(f"plots: {path} gives {name} an unknown netlist ({kind[2:]})")
+        blocks[name] = bool(kind)
+    if not blocks:
+        sys.exit(f"plots: {path} names no block")
+    schematic = sorted(name for name, extracted in blocks.items() if not extracted)
+    if not schematic:
+        netlists = "every block extracted"
+    elif len(schematic) == len(blocks):
+        netlists = "every block from its schematic"
+    else:
+        netlists = " and ".join(schematic) + " from the schematic, the other blocks extracted"
+    text = f"{CORNER}, {netlists}"
+    return text + " and the fitted model" if model else text
+
+
 def save(figure, axes, title, name):
     axes.set_xlabel("frequency (Hz)")
-    axes.set_title(title + ", " + NOTE, fontsize=9)
+    axes.set_title(title + "\n" + simulated(RUN, model=True), fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -79,7 +107,8 @@ def wake_up():
     zoom.set_ylim(settled - 10, settled + 10)
     zoom.set_ylabel("mV")
     zoom.set_xlabel("time from EN rising (us)")
-    whole.set_title("Wake-up after 200 us powered down, inputs shorted, code 64, tt", fontsize=9)
+    whole.set_title("Wake-up after 200 us powered down, inputs shorted, code 64\n"
+                    + simulated(WAKE_RUN), fontsize=9)
     for axes in (whole, zoom):
         axes.grid(True, alpha=0.3)
         axes.legend(fontsize=8)
