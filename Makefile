@@ -78,6 +78,7 @@ plots: $(VENV)/ready build/fantrace.osdi $(LEAF_GDS)
 	signoff sim signoff/fantrace.toml curves --corner tt
 	signoff sim signoff/fantrace.toml model --corner tt
 	signoff sim signoff/fantrace.toml wake --corner tt
+	signoff sim signoff/fantrace.toml leadoff --corner tt
 	python3 doc/plots.py
 
 # CROSSINGS OF THE RANGES, OUTSIDE CI

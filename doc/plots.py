@@ -12,6 +12,8 @@ CORNER = "tt"
 RUN = f"build/signoff/fantrace.sim.curves/spec/curves/{CORNER}"
 MODEL_RUN = f"build/signoff/fantrace.sim.model/spec/model/{CORNER}"
 WAKE_RUN = f"build/signoff/fantrace.sim.wake/spec/wake/{CORNER}"
+LEAD_OFF_RUN = f"build/signoff/fantrace.sim.leadoff/spec/leadoff/{CORNER}"
+LEAD_OPEN = (4e-3, 10e-3)         # INP's lead in the leadoff bench
 OUTPUT = "doc"
 
 
@@ -116,7 +118,33 @@ def wake_up():
     figure.savefig(os.path.join(OUTPUT, "wake.png"))
 
 
+def lead_off():
+    time, flag_p, flag_n, output = read(LEAD_OFF_RUN, "leadoff.dat", 4)
+    shown = (time > 2e-3) & (time < 22e-3)
+    milliseconds = time[shown] * 1e3
+    before = output[np.searchsorted(time, LEAD_OPEN[0]) - 1]
+
+    figure, (flags, amplifier) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 4.4), dpi=100)
+    flags.plot(milliseconds, flag_p[shown], label="LOFFP")
+    flags.plot(milliseconds, flag_n[shown], "--", label="LOFFN")
+    flags.set_ylabel("V")
+    amplifier.plot(milliseconds, output[shown], label="OUT - REF")
+    amplifier.axhspan(before - 1.5, before + 1.5, alpha=0.15, label="1.5 mV about its value before")
+    amplifier.set_ylim(before - 20, before + 20)
+    amplifier.set_ylabel("mV")
+    amplifier.set_xlabel("time (ms)")
+    for axes in (flags, amplifier):
+        axes.axvspan(LEAD_OPEN[0] * 1e3, LEAD_OPEN[1] * 1e3, color="grey", alpha=0.1)
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=8, loc="upper right")
+    flags.set_title("INP's lead open from 4 to 10 ms (shaded), LOEN high\n"
+                    + simulated(LEAD_OFF_RUN), fontsize=9)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUTPUT, "leadoff.png"))
+
+
 if __name__ == "__main__":
     frequency_response()
     noise_density()
     wake_up()
+    lead_off()

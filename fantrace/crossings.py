@@ -19,6 +19,7 @@ BENCHES = (
     "dac", "headroom", "loop_input", "loop_output",     # op amp with its trim DAC
     "psrr", "cmrr", "signal",                           # gain network
     "idle", "noise", "idle_off",                        # whole macro
+    "leadoff",                                          # lead-off detection
 )
 
 ROW = re.compile(r"row (\S+), ([^:]+): (.*)")
