@@ -37,7 +37,7 @@ model: build/fantrace.osdi
 # LAYOUTS
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-LEAF_GDS := build/fantrace_opamp.gds build/fantrace_bias.gds build/fantrace_gain.gds
+LEAF_GDS := build/fantrace_opamp.gds build/fantrace_bias.gds build/fantrace_gain.gds build/fantrace_leadoff.gds
 
 # Magic in batch mode exits 0 after a Tcl error, so the old layout is removed first and the log is read.
 build/%.gds: layout/%.tcl layout/primitives.tcl
@@ -56,6 +56,9 @@ doc/bias_layout.png: build/fantrace_bias.gds doc/layout_picture.py
 doc/gain_layout.png: build/fantrace_gain.gds doc/layout_picture.py
 	$(PYTHON_EXE) doc/layout_picture.py $< $@
 
+doc/leadoff_layout.png: build/fantrace_leadoff.gds doc/layout_picture.py
+	$(PYTHON_EXE) doc/layout_picture.py $< $@
+
 # The top cell reads its children's GDS, and Magic writes its LEF in the same run.
 build/fantrace.gds: $(LEAF_GDS)
 build/fantrace.lef: build/fantrace.gds
@@ -63,7 +66,7 @@ build/fantrace.lef: build/fantrace.gds
 doc/macro_layout.png: build/fantrace.gds doc/layout_picture.py
 	$(PYTHON_EXE) doc/layout_picture.py $< $@
 
-layout: build/fantrace.gds doc/layout.png doc/bias_layout.png doc/gain_layout.png doc/macro_layout.png
+layout: build/fantrace.gds doc/layout.png doc/bias_layout.png doc/gain_layout.png doc/leadoff_layout.png doc/macro_layout.png
 
 # TESTS THEN SIGN-OFF
 check: test build/ip/fantrace_trimdac.spice build/fantrace.gds build/fantrace.osdi

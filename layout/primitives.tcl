@@ -121,14 +121,15 @@ proc riser {name j side} {
     list $x [expr {($ym + 0.1 + $y2) / 2.0}]
 }
 
-# m1 from an end strip to the top gate bar (diode)
-proc diode {name j} {
+# m1 from an end strip to the top or bottom gate bar (diode)
+proc diode {name j {side top}} {
     set x [col $name $j]
     set y [param $name y]
     set w [param $name w]
+    set s [expr {$side eq "top" ? 1 : -1}]
     set inward [expr {$j == 0 ? 0.3 : -0.3}]
-    rect m1 [expr {$x - 0.115 * ($inward > 0 ? 1 : -1)}] [expr {$y + $w / 2.0 - 0.3}] \
-        [expr {$x + $inward}] [expr {$y + $w / 2.0 + [param $name gate] + 0.16}]
+    rect m1 [expr {$x - 0.115 * ($inward > 0 ? 1 : -1)}] [expr {$y + $s * ($w / 2.0 - 0.3)}] \
+        [expr {$x + $inward}] [expr {$y + $s * ($w / 2.0 + [param $name gate] + 0.16)}]
 }
 
 # dummy tied to its own ring over strips, gate and ring top
@@ -146,6 +147,53 @@ proc left {name} {expr {[param $name x] - [param $name rx] - [param $name edge]}
 proc right {name} {expr {[param $name x] + [param $name rx] + [param $name edge]}}
 proc top {name} {expr {[param $name y] + [param $name ry] + [param $name edge]}}
 proc bottom {name} {expr {[param $name y] - [param $name ry] - [param $name edge]}}
+
+# TERMINALS
+# m1 from strip j out over its ring to x, kept within the strip's height so that it
+# clears the gate bars of a narrow device
+proc exit_strip {name j x} {
+    set h [expr {min(0.4, [param $name w] / 2.0 - 0.06)}]
+    set xs [col $name $j]
+    set y [param $name y]
+    rect m1 [expr {min($xs - 0.115, $x)}] [expr {$y - $h}] [expr {max($xs + 0.115, $x)}] [expr {$y + $h}]
+}
+
+# m1 from an end strip to the ring's bottom or top, beside the strip to clear the gate
+# bar's end
+proc ring_drop {name j side} {
+    set xs [col $name $j]
+    if {$j == 0} {
+        set x0 [expr {$xs - 0.3}]
+        set x1 [expr {$xs + 0.02}]
+    } else {
+        set x0 [expr {$xs - 0.02}]
+        set x1 [expr {$xs + 0.3}]
+    }
+    set y [param $name y]
+    set s [expr {$side eq "top" ? 1 : -1}]
+    rect m1 $x0 $y $x1 [expr {$y + $s * ([param $name ry] + 0.115)}]
+}
+
+# m1 to m3. Via2 painted on via1 erases it, so via2 sits 0.6 um away.
+proc lift {x y direction} {
+    set y2 [expr {$y + $direction * 0.6}]
+    v1 $x $y
+    rect m2 [expr {$x - 0.19}] $y [expr {$x + 0.19}] $y2
+    v2 $x $y2
+    list $x $y2
+}
+
+# Gate via on a bar. The centre goes on the grid first, or an edge can round to an odd
+# via size that Magic writes without a cut.
+proc gatevia {name side x} {
+    set s [expr {$side eq "top" ? 1 : -1}]
+    set x [ongrid $x]
+    set yc [ongrid [expr {[param $name y] + $s * ([param $name w] / 2.0 + 0.15 + ([param $name gate] + 0.01) / 2.0)}]]
+    rect m1 [expr {$x - 0.19}] [expr {$yc - 0.16}] [expr {$x + 0.19}] [expr {$yc + 0.16}]
+    rect m2 [expr {$x - 0.19}] [expr {$yc - 0.19}] [expr {$x + 0.19}] [expr {$yc + 0.19}]
+    rect via1 [expr {$x - 0.13}] [expr {$yc - 0.13}] [expr {$x + 0.13}] [expr {$yc + 0.13}]
+    list $x $yc
+}
 
 # OTHER KIT DEVICES
 # Resistors and the like, with the origin of the generated cell at (x, y)
