@@ -25,12 +25,12 @@ set tracks {
     {threshold}
     {INP INN}
     {LOEN}
-    {flag_b_p ready flag_b_n}
     {hold}
+    {flag_b_p ready flag_b_n}
     {LOFFP side_b_p pgate side_b_n}
     {side_a_p EN VBP side_a_n}
-    {LOFFN}
     {active}
+    {LOFFN}
 }
 
 # LOCAL PIECES
@@ -269,7 +269,7 @@ foreach group $tracks {
     incr k
 }
 set y_track_top [expr {$y_track0 + ($tracks_count - 1) * $bus}]
-set y_vdd [ongrid [expr {$y_track_top + 0.25 + $gap + 2 * [halfh pfet_01v8 5]}]]
+set y_vdd [ongrid [expr {$y_track_top + 0.25 + $gap + 2 * [halfh pfet_01v8 8]}]]    ;# the feed and the cross pairs
 
 set pdiodes 0
 foreach kind $order k {-6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6} {
@@ -316,21 +316,18 @@ rect m1 [expr {$x_sink - 0.15}] [param nsink y] [expr {$x_sink + 0.15}] $y_gate_
 # The long feed on VBP and its switch right of the sources; the pgate park, the ready
 # feed, the hold inverter and the enable gate's p-channel half left of them, so that both
 # comparators sit equally far out.
-pmos feed [beside source_dummy_2 1 $via_gap 16 2] 4 16 2
-bar feed bottom
+# The feed and the cross pairs keep their single finger of W = 8: two fingers of 4 fall in
+# another bin of the kit's model, which gave 18% more source current.
+pmos feed [beside source_dummy_2 1 $via_gap 16 1] 8 16
 source_to_rail feed 0
-source_to_rail feed 2
-link VBP [gate_out feed [finger feed 0]]
+link VBP [gate_out feed]
 pmos feed_switch [beside feed 1 $via_gap 0.5 1] 1 0.5
 link ngate [strip_out feed_switch 1]
 link active_b [gate_out feed_switch]
 
-# feed node: the feed's middle strip to the switch's inner strip on m2, over the upper
-# part of both strips
-set y_feed [expr {$y_vdd - 1.27}]
-stripvia [col feed 1] [expr {$y_feed - 0.13}] [expr {$y_feed + 0.13}]
-stripvia [col feed_switch 0] [expr {$y_feed - 0.13}] [expr {$y_feed + 0.13}]
-rect m2 [expr {[col feed 1] - 0.19}] [expr {$y_feed - 0.19}] [expr {[col feed_switch 0] + 0.19}] [expr {$y_feed + 0.19}]
+# feed node: across both rings in m1, level with the switch's strip
+set y [param feed_switch y]
+rect m1 [expr {[col feed 1] - 0.115}] [expr {$y - 0.3}] [expr {[col feed_switch 0] + 0.115}] [expr {$y + 0.3}]
 
 pmos park_pgate [beside source_dummy_1 -1 $via_gap 0.5 1] 0.42 0.5
 source_to_rail park_pgate 1
@@ -410,13 +407,11 @@ proc comparator {s tag input flag} {
     link side_b_$tag [gate_out $name]
     set previous $name
     foreach name [list compare_${tag}_cross_b compare_${tag}_cross_a] drain [list side_b_$tag side_a_$tag] \
-            gate [list side_a_$tag side_b_$tag] finger [list $inner $outer] {
-        pmos $name [beside $previous $s $via_gap 2 2] 4 2 2
-        bar $name bottom
-        source_to_rail $name 0
-        source_to_rail $name 2
-        link $drain [riser $name 1 bottom]
-        link $gate [gate_out $name [finger $name $finger]]
+            gate [list side_a_$tag side_b_$tag] {
+        pmos $name [beside $previous $s $via_gap 2 1] 8 2
+        source_to_rail $name $outer
+        link $drain [riser $name $inner bottom]
+        link $gate [gate_out $name]
         set previous $name
     }
     set name compare_${tag}_diode_a
