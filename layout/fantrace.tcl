@@ -3,23 +3,28 @@ source [file join [file dirname [info script]] primitives.tcl]
 gds read build/fantrace_opamp.gds
 gds read build/fantrace_bias.gds
 gds read build/fantrace_gain.gds
+gds read build/fantrace_leadoff.gds
 load fantrace -silent
 box 0 0 0 0
 
 # CHILD OUTLINES
-proc outline {cell} {
+proc bounds {cell} {
     getcell $cell child 0 0 parent 0 0
     identify probe
     select cell probe
     set size [lmap v [box values] {expr {$v * 0.005}}]
     delete
     select clear
-    lassign $size x1 y1 x2 y2
+    return $size
+}
+proc outline {cell} {
+    lassign [bounds $cell] x1 y1 x2 y2
     list [expr {$x2 - $x1}] [expr {$y2 - $y1}]
 }
 lassign [outline fantrace_opamp] w_opamp h_opamp
 lassign [outline fantrace_bias] w_bias h_bias
 lassign [outline fantrace_gain] w_gain h_gain
+lassign [bounds fantrace_leadoff] leadoff_left leadoff_bottom leadoff_right leadoff_top    ;# origin on its centre line
 
 # FLOORPLAN
 set edge 1.0                  ;# macro edge to the VSS ring
@@ -39,7 +44,13 @@ set x_a1 [ongrid [expr {$guard_in + $guard_gap}]]
 set axis [ongrid [expr {$x_a1 + $w_opamp + $half_channel}]]
 set width [expr {2 * $axis}]
 
-set y_a [ongrid [expr {$guard_in + $guard_gap}]]
+# The lead-off cell spans the bottom under A1 and A2, its divider rows partly under the
+# VDD ring's bottom side, where the ring's metal4 is the only layer. The guard ring
+# closes above it.
+set y_leadoff [ongrid [expr {$vdd_in - 3.0 - $leadoff_bottom}]]
+set guard_low [expr {$y_leadoff + $leadoff_top + 0.5}]
+set guard_low_in [expr {$guard_low + $guard}]
+set y_a [ongrid [expr {$guard_low_in + $guard_gap}]]
 set y_guard_top [expr {$y_a + $h_opamp + $guard_gap}]
 set y_gap [expr {$y_guard_top + $guard}]      ;# trims, EN and the first-stage outputs cross here
 set y_b [ongrid [expr {$y_gap + 11.0}]]
@@ -65,11 +76,13 @@ place A2 fantrace_opamp [expr {$axis + $half_channel}] $y_a
 place A3 fantrace_opamp [expr {$axis + $half_channel}] $y_b
 place BIAS fantrace_bias [expr {$axis - $half_channel - $w_bias}] $y_b
 place GAIN fantrace_gain $x_g $y_g
+place LEADOFF fantrace_leadoff $axis $y_leadoff
 
-# PIN OFFSETS IN THE OP AMP AND THE BIAS
+# PIN OFFSETS IN THE OP AMP, THE BIAS AND THE LEAD-OFF CELL
 array set opamp_pin {ENB 2.6 VCN 62.785 VBN 63.785 VBT 70.835 T0 135.835 T1 136.635 T2 137.435
     T3 138.235 T4 139.035 T5 139.835 T6 140.635 INP 153.315 INN 163.945 VBP 179.165 EN 198.165}
 array set bias_pin {VBP 13.715 VBN 23.68 VBT 26.08 EN 44.045 ENB 55.61 VCN 64.455}
+array set leadoff_pin {VSS 12.77 VDD 37.125 LOEN 20.885 LOFFP 23.285 LOFFN 25.685}    ;# rail centres, tracks
 set rail_vss {0 2.0}
 set rail_vdd [list [expr {$h_opamp - 2.0}] $h_opamp]
 set out_bus 209.725           ;# OUT's m4 bus over Cc, in the op amp's own frame
@@ -122,6 +135,13 @@ foreach side {left right} x [list $x_g [expr {$x_g + $w_gain}]] {
     drop [expr {$y_top - 2.0}] $y_top $x $side VSS
 }
 
+foreach side {left right} x [list [expr {$axis + $leadoff_left}] [expr {$axis + $leadoff_right}]] {
+    foreach net {VSS VDD} {
+        set y [expr {$y_leadoff + $leadoff_pin($net)}]
+        drop [expr {$y - 0.5}] [expr {$y + 0.5}] $x $side $net
+    }
+}
+
 # GUARD RING
 # p-tap under licon and mcon, which run as separate strips
 proc guard_side {x1 y1 x2 y2} {
@@ -139,15 +159,15 @@ proc guard_side {x1 y1 x2 y2} {
     }
 }
 set guard_far [expr {$width - $guard_out}]
-guard_side $guard_out $guard_out $guard_far $guard_in
+guard_side $guard_out $guard_low $guard_far $guard_low_in
 guard_side $guard_out $y_guard_top $guard_far $y_gap
-guard_side $guard_out $guard_out $guard_in $y_gap
-guard_side [expr {$width - $guard_in}] $guard_out $guard_far $y_gap
+guard_side $guard_out $guard_low $guard_in $y_gap
+guard_side [expr {$width - $guard_in}] $guard_low $guard_far $y_gap
 
 # guard to the VSS rails of A1 and A2
 foreach x [list 40 120 200 280] {
     foreach xx [list $x [expr {$width - $x}]] {
-        rect m1 [expr {$xx - 1.0}] [expr {$guard_in - 0.5}] [expr {$xx + 1.0}] [expr {$y_a + 1.0}]
+        rect m1 [expr {$xx - 1.0}] [expr {$guard_low_in - 0.5}] [expr {$xx + 1.0}] [expr {$y_a + 1.0}]
     }
 }
 
@@ -217,6 +237,12 @@ foreach net {VBP VBN VCN VBT EN ENB} {
     stub $y_b_pin [expr {$axis + $half_channel}] $x_right
 }
 
+# VBP AND EN TO THE LEAD-OFF CELL
+# down the left track set, from A1's pins to the cell's top edge
+foreach net {VBP EN} {
+    vline m3 [expr {$axis + $offset($net)}] [expr {$y_leadoff + $leadoff_top}] [expr {$y_a + $opamp_pin($net)}]
+}
+
 # TRIM AND EN PINS
 # On m2 at the left edge, across the gap to A1's trim tracks and to the EN track of the
 # bias lines, which already runs past the gap
@@ -230,6 +256,22 @@ foreach net {T6 T5 T4 T3 T2 T1 T0 EN} {
         vline m3 $x [expr {$y_a + $opamp_pin($net)}] $y
         stub [expr {$y_a + $opamp_pin($net)}] [expr {$axis - $half_channel}] $x
     }
+    set pin_y($net) $y
+    incr k
+}
+
+# LOEN AND THE FLAGS
+# Out of the lead-off cell's left end on m2, up in m3 between the two rings' left sides,
+# clear of the input channel, and to the left edge under TRIM6, on the trim pins' pitch
+set k 0
+foreach net {LOEN LOFFP LOFFN} lane {9.3 10.0 10.7} {
+    set y_cell [expr {$y_leadoff + $leadoff_pin($net)}]
+    set y [expr {$y_gap + 0.5 - $k * $track}]
+    hline m2 $y_cell $lane [expr {$axis + $leadoff_left + 0.6}] 0.3
+    v2 $lane $y_cell
+    vline m3 $lane $y_cell $y 0.3
+    v2 $lane $y
+    hline m2 $y 0.2 $lane 0.4
     set pin_y($net) $y
     incr k
 }
@@ -305,6 +347,9 @@ foreach net {T6 T5 T4 T3 T2 T1 T0} {
     incr order
 }
 port_pin EN m2 0.5 $pin_y(EN) 14
+port_pin LOEN m2 0.5 $pin_y(LOEN) 15
+port_pin LOFFP m2 0.5 $pin_y(LOFFP) 16
+port_pin LOFFN m2 0.5 $pin_y(LOFFN) 17
 
 # OUTPUT
 select top cell
