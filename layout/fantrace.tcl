@@ -82,7 +82,7 @@ place LEADOFF fantrace_leadoff $axis $y_leadoff
 array set opamp_pin {ENB 2.6 VCN 62.785 VBN 63.785 VBT 70.835 T0 135.835 T1 136.635 T2 137.435
     T3 138.235 T4 139.035 T5 139.835 T6 140.635 INP 153.315 INN 163.945 VBP 179.165 EN 198.165}
 array set bias_pin {VBP 13.715 VBN 23.68 VBT 26.08 EN 44.045 ENB 55.61 VCN 64.455}
-array set leadoff_pin {VSS 12.77 VDD 37.125 LOEN 20.885 LOFFP 23.285 LOFFN 25.685}    ;# rail centres, tracks
+array set leadoff_pin {VSS 12.77 VDD 37.125 LOEN 21.685 LOFFP 23.285 LOFFN 25.685}    ;# rail centres, tracks
 set rail_vss {0 2.0}
 set rail_vdd [list [expr {$h_opamp - 2.0}] $h_opamp]
 set out_bus 209.725           ;# OUT's m4 bus over Cc, in the op amp's own frame

@@ -18,14 +18,15 @@ set x_en -13.5
 set x_vdd_climb -19.3
 set x_threshold_climb -18.1
 
-# Channel tracks, bottom to top. Nets that never overlap share a track.
+# Channel tracks, bottom to top. Nets that never overlap share a track. INP and INN have
+# the same neighbours on both sides (threshold and hold), so that they see the same coupling.
 set tracks {
     {ngate}
     {lead_off_p active_b lead_off_n}
     {threshold}
     {INP INN}
-    {LOEN}
     {hold}
+    {LOEN}
     {flag_b_p ready flag_b_n}
     {LOFFP side_b_p pgate side_b_n}
     {side_a_p EN VBP side_a_n}
