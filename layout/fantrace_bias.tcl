@@ -13,47 +13,15 @@ set via_gap 1.2               ;# between the rings of small devices, room for a 
 set x_rows 1.0                ;# left edge of the device rows
 
 # LOCAL PIECES
+# The kit's ring vias clash at the corners where a side row meets a top or bottom row,
+# so the rings here take vias on top and bottom only.
+
 # strip to ring centre, half width
 proc ringx {l nf} {expr {$nf * ($l + 0.29) / 2.0 + 0.57}}
 
 # device centre for a ring on a rail top, or under a rail bottom
 proc on_rail {model w y} {expr {$y + $w / 2.0 + ([string match pfet* $model] ? 0.32 : 0.275) + 0.51 - 0.115}}
 proc under_rail {model w y} {expr {$y - $w / 2.0 - ([string match pfet* $model] ? 0.32 : 0.275) - 0.51 + 0.115}}
-
-# m1 from strip j out over its ring to x, kept within the strip's height so that it
-# clears the gate bars of a narrow device
-proc exit_strip {name j x} {
-    set h [expr {min(0.4, [param $name w] / 2.0 - 0.06)}]
-    set xs [col $name $j]
-    set y [param $name y]
-    rect m1 [expr {min($xs - 0.115, $x)}] [expr {$y - $h}] [expr {max($xs + 0.115, $x)}] [expr {$y + $h}]
-}
-
-# m1 from an end strip to the ring's bottom or top, beside the strip to clear the gate
-# bar's end. The kit's ring vias clash at the corners where a side row meets a top or
-# bottom row, so the rings here take vias on top and bottom only.
-proc ring_drop {name j side} {
-    set xs [col $name $j]
-    if {$j == 0} {
-        set x0 [expr {$xs - 0.3}]
-        set x1 [expr {$xs + 0.02}]
-    } else {
-        set x0 [expr {$xs - 0.02}]
-        set x1 [expr {$xs + 0.3}]
-    }
-    set y [param $name y]
-    set s [expr {$side eq "top" ? 1 : -1}]
-    rect m1 $x0 $y $x1 [expr {$y + $s * ([param $name ry] + 0.115)}]
-}
-
-# m1 to m3. Via2 painted on via1 erases it, so via2 sits 0.6 um away.
-proc lift {x y direction} {
-    set y2 [expr {$y + $direction * 0.6}]
-    v1 $x $y
-    rect m2 [expr {$x - 0.19}] $y [expr {$x + 0.19}] $y2
-    v2 $x $y2
-    list $x $y2
-}
 
 # end strip out to a lift half way to the next ring
 proc strip_out {name j {direction 1}} {
@@ -67,18 +35,6 @@ proc strip_out {name j {direction 1}} {
 proc connect {channel net point {mode climb}} {
     global links
     lappend links($channel) [list $net {*}$point $mode]
-}
-
-# Gate via on a bar. The centre goes on the grid first, or an edge can round to an odd
-# via size that Magic writes without a cut.
-proc gatevia {name side x} {
-    set s [expr {$side eq "top" ? 1 : -1}]
-    set x [ongrid $x]
-    set yc [ongrid [expr {[param $name y] + $s * ([param $name w] / 2.0 + 0.15 + ([param $name gate] + 0.01) / 2.0)}]]
-    rect m1 [expr {$x - 0.19}] [expr {$yc - 0.16}] [expr {$x + 0.19}] [expr {$yc + 0.16}]
-    rect m2 [expr {$x - 0.19}] [expr {$yc - 0.19}] [expr {$x + 0.19}] [expr {$yc + 0.19}]
-    rect via1 [expr {$x - 0.13}] [expr {$yc - 0.13}] [expr {$x + 0.13}] [expr {$yc + 0.13}]
-    list $x $yc
 }
 
 # gate via and via2 beyond the bar
