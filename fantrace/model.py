@@ -30,6 +30,12 @@ SETTLE_DRIFT = 0.15e-3
 OFF_AGREEMENT = (0.05, 5e-9)      # halves of the window, relative or absolute
 NETWORK_CURRENT = 1e-6
 
+# LEAD-OFF DETECTION
+# Each input in turn is swept from half the supply to the supply, the other held at vcm.
+LEADOFF_SIDES = ("inp", "inn")
+LEADOFF_SWEEP = (0.5, 1.0)        # of VDD
+LEADOFF_STEP = 2e-3               # V
+
 BENCH = """
 .options sparse
 
@@ -48,13 +54,15 @@ xelectrode_inn celln inn electrode noisy=0
 vreference refdrive 0 {{vref}}
 rreference refdrive ref 10
 cload out 0 20p
+cflagp loffp 0 100f
+cflagn loffn 0 100f
 
 {pins}
 {device}
 """
 
-TRANSISTORS = "xdut vdd 0 inp inn ref out {trim} {enable} fantrace"
-MODEL = "nfantrace vdd 0 inp inn ref out {trim} {enable} " + CARD_NAME
+TRANSISTORS = "xdut vdd 0 inp inn ref out {trim} {enable} {leadoff} loffp loffn fantrace"
+MODEL = "nfantrace vdd 0 inp inn ref out {trim} {enable} {leadoff} loffp loffn " + CARD_NAME
 TRIM_NETS = "trim6 trim5 trim4 trim3 trim2 trim1 trim0"
 
 # At mid-code the trim pins hang on the rails, so TRIM6 carries the supply ripple as the chip's pin would.
@@ -136,6 +144,8 @@ xelectrode_inn celln inn electrode
 vreference refdrive 0 {{vref}}
 rreference refdrive ref 10
 cload out 0 20p
+cflagp loffp 0 100f
+cflagn loffn 0 100f
 
 {pins}
 {device}
@@ -197,6 +207,56 @@ quit 0
 """
 
 
+LEADOFF_CURRENT = """.control
+op
+{check}
+let current_inp = i(vcell_inp)
+let current_inn = i(vcell_inn)
+echo result current_inp $&current_inp
+echo result current_inn $&current_inn
+quit 0
+.endc
+"""
+
+LEADOFF_BENCH = """
+* SUPPLY
+vsupply vdd 0 {{vdd}}
+
+* INPUTS DRIVEN DIRECTLY
+vforce_inp inp 0 {{vcm}}
+vforce_inn inn 0 {{vcm}}
+
+* REFERENCE AND LOADS
+vreference refdrive 0 {{vref}}
+rreference refdrive ref 10
+cload out 0 20p
+cflagp loffp 0 100f
+cflagn loffn 0 100f
+
+{pins}
+{device}
+"""
+
+# A DC sweep starts from the previous point, so a rising sweep reads the rising threshold.
+LEADOFF_SIDE = """* {side} SWEPT
+dc vforce_{side} {start:.6g} {stop:.6g} {step:g}
+{check}
+let flag = v({flag})
+let other = v({other})
+let current = i(vforce_{side})
+wrdata {stem}_{side}.txt flag other current
+"""
+
+SWEEP_CHECK = """let headroom_sweep = vecmin(v(vdd) - v(xdut.vbp))
+let level_sweep = vecmin(v(xdut.vbn))
+if headroom_sweep < 0.3 or level_sweep < 0.3
+  echo bias did not hold over the sweep
+  quit 1
+end"""
+
+FLAGS = {"inp": ("loffp", "loffn"), "inn": ("loffn", "loffp")}
+
+
 def pins(code):
     lines = ["* TRIM PINS"]
     for bit in reversed(range(search.BITS)):
@@ -228,7 +288,7 @@ class Bench:
         self.folder, self.vdd = folder, vdd
 
     def deck(self, title, device, control, temp=None, card=None, trim=TRIM_NETS, template=BENCH,
-             enable="vdd"):
+             enable="vdd", leadoff="0"):
         lines = [title, f".include {self.header}"]
         if temp is not None:
             lines.append(f".temp {temp:g}")
@@ -238,7 +298,8 @@ class Bench:
             lines.append(f".include {card}")
         lines.append(f".include {self.electrode}")
         sources = pins(search.MID_CODE) if trim == TRIM_NETS else ""
-        body = template.format(pins=sources, device=device.format(trim=trim, enable=enable), **EDGES)
+        body = template.format(pins=sources, device=device.format(trim=trim, enable=enable, leadoff=leadoff),
+                               **EDGES)
         return "\n".join(lines) + "\n" + body + control + ".end\n"
 
     def responses(self, kind, card=None):
@@ -288,6 +349,33 @@ class Bench:
                      self.folder, stem, names)
         return {code: values[f"offset_{code}"] for code in codes}
 
+    def leadoff(self, kind, card=None):
+        """Each input's current with both electrodes on, and the tables of each input swept
+        with LOEN high."""
+        device, check, sweep_check = ((TRANSISTORS, BIAS_CHECK, SWEEP_CHECK) if kind == "transistors"
+                                      else (MODEL, "", ""))
+        stem = f"{kind}_leadoff"
+        control = LEADOFF_CURRENT.format(check=check)
+        values = run(self.deck(f"fantrace {kind} lead-off current", device, control, card=card,
+                               trim=MID_CODE_ON_RAILS, leadoff="vdd"),
+                     self.folder, stem, [f"current_{side}" for side in LEADOFF_SIDES])
+        currents = {side: values[f"current_{side}"] for side in LEADOFF_SIDES}
+
+        stem = f"{kind}_leadoff_sweep"
+        start, stop = (fraction * self.vdd for fraction in LEADOFF_SWEEP)
+        sweeps = [LEADOFF_SIDE.format(side=side, flag=FLAGS[side][0], other=FLAGS[side][1], start=start,
+                                      stop=stop, step=LEADOFF_STEP, check=sweep_check, stem=stem)
+                  for side in LEADOFF_SIDES]
+        control = "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "op", check, *sweeps,
+                             "quit 0", ".endc"]) + "\n"
+        run(self.deck(f"fantrace {kind} lead-off threshold", device, control, card=card,
+                      trim=MID_CODE_ON_RAILS, template=LEADOFF_BENCH, leadoff="vdd"),
+            self.folder, stem, ())
+        tables = {side: read_table(os.path.join(self.folder, f"{stem}_{side}.txt"), "v-sweep",
+                                   ("flag", "other", "current"), rows=10)
+                  for side in LEADOFF_SIDES}
+        return currents, leadoff_figures(tables, self.vdd)
+
 
 def offset_codes(temp):
     full = 2 * search.MID_CODE - 1
@@ -305,6 +393,50 @@ def wake_figures(table):
         "idd_off": modelfit.settled_mean(time, table["idd"], *OFF_WINDOW, *OFF_AGREEMENT),
         "swing": reference + float(out[-1]),
     }
+
+
+def leadoff_figures(tables, vdd):
+    """Rising threshold (of VDD) and source saturation voltage of each input from its sweep.
+
+    The other input's flag must stay low throughout, so that each flag answers its own input.
+    """
+    figures = {}
+    for side in LEADOFF_SIDES:
+        if side not in tables:
+            raise FitError(f"no lead-off sweep of {side}")
+        table = tables[side]
+        level = table["v-sweep"]
+        if np.max(table["other"]) > 0.1 * vdd:
+            raise FitError(f"the other flag rises to {np.max(table['other']):.3f} V while {side} is swept")
+        figures[side] = {"threshold": modelfit.rising_threshold(level, table["flag"], vdd),
+                         "saturation": modelfit.source_saturation(level, table["current"], vdd)}
+    return figures
+
+
+def fit_leadoff(currents, figures):
+    """Model parameters of the lead-off part, each the mean of the two inputs'."""
+    for side in LEADOFF_SIDES:
+        if not currents.get(side, 0) > 0:
+            raise FitError(f"the lead-off current of {side} reads {currents.get(side, 0) * 1e9:.4g} nA")
+    return {"leadoff_current": float(np.mean([currents[side] for side in LEADOFF_SIDES])),
+            "leadoff_saturation": float(np.mean([figures[side]["saturation"] for side in LEADOFF_SIDES])),
+            "leadoff_threshold": float(np.mean([figures[side]["threshold"] for side in LEADOFF_SIDES]))}
+
+
+def leadoff_current_error_pct(model, transistors):
+    """The larger of the two inputs' |model - transistors| / transistors, in percent."""
+    if set(model) != set(LEADOFF_SIDES) or set(transistors) != set(LEADOFF_SIDES):
+        raise FitError("the lead-off currents are not one for each input")
+    for side in LEADOFF_SIDES:
+        if not transistors[side] > 0:
+            raise FitError(f"the transistors' lead-off current of {side} reads {transistors[side] * 1e9:.4g} nA")
+    return max(abs(model[side] - transistors[side]) / transistors[side] * 100 for side in LEADOFF_SIDES)
+
+
+def leadoff_threshold_error_mv(model, transistors, vdd):
+    """The larger of the two inputs' |model - transistors| threshold, in mV."""
+    return max(abs(model[side]["threshold"] - transistors[side]["threshold"]) * vdd * 1e3
+               for side in LEADOFF_SIDES)
 
 
 def fit_power_down(wake):
@@ -387,11 +519,16 @@ def main():
         wake = bench.wake("transistors")
         print(f"transistors: wake-up {wake['wake'] * 1e6:.3f} us, idd {wake['idd_off'] * 1e9:.4g} nA "
               f"with EN low, network {wake['off_resistance'] / 1e3:.1f} kOhm", flush=True)
+        currents, leadoff = bench.leadoff("transistors")
+        print("transistors: lead-off " + ", ".join(
+            f"{side} {currents[side] * 1e9:.4g} nA, rising at {leadoff[side]['threshold']:.4f} of VDD"
+            for side in LEADOFF_SIDES), flush=True)
 
         # FIT
         parameters, errors = fit(values, tables, offsets, vdd)
         power_down, dead = fit_power_down(wake)
         parameters.update(power_down)
+        parameters.update(fit_leadoff(currents, leadoff))
         card = os.path.join(folder, "fantrace_model.spice")
         with open(card, "w") as handle:
             handle.write(f"* generated by python3 -m fantrace.model, fitted to the macro at corner "
@@ -401,11 +538,13 @@ def main():
               f"{errors['supply'] * 100:.2f}% on H; card {card}", flush=True)
         print(f"fit: EN poles at {parameters['enable_pole1'] / 1e3:.2f} kHz, dead time {dead * 1e6:.3f} us",
               flush=True)
+        print(f"fit: lead-off source saturation {parameters['leadoff_saturation'] * 1e3:.1f} mV", flush=True)
 
         # MODEL
         model_values, model_tables = bench.responses("model", card)
         model_offsets = {t: bench.offsets("model", t, offset_codes(t), card) for t in OFFSET_TEMPS}
         model_wake = bench.wake("model", card)
+        model_currents, model_leadoff = bench.leadoff("model", card)
     except (trim.TrimError, SimulationError, FitError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -417,6 +556,8 @@ def main():
         transistor_noise = modelfit.band_rms(*tables["noise"], *NOISE_BAND)
         model_noise = modelfit.band_rms(*model_tables["noise"], *NOISE_BAND)
         wake_error = wake_error_pct(model_wake["wake"], wake["wake"])
+        current_error = leadoff_current_error_pct(model_currents, currents)
+        threshold_error = leadoff_threshold_error_mv(model_leadoff, leadoff, vdd)
     except FitError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -436,6 +577,14 @@ def main():
     print(f"wake_error_pct = {wake_error:.2f}")
     print(f"transistor_idd_off_ua = {wake['idd_off'] * 1e6:.4g}")
     print(f"model_idd_off_ua = {model_wake['idd_off'] * 1e6:.4g}")
+    for side in LEADOFF_SIDES:
+        print(f"transistor_leadoff_{side}_na = {currents[side] * 1e9:.4f}")
+        print(f"model_leadoff_{side}_na = {model_currents[side] * 1e9:.4f}")
+    print(f"leadoff_current_error_pct = {current_error:.3f}")
+    for side in LEADOFF_SIDES:
+        print(f"transistor_leadoff_threshold_{side} = {leadoff[side]['threshold']:.5f}")
+        print(f"model_leadoff_threshold_{side} = {model_leadoff[side]['threshold']:.5f}")
+    print(f"leadoff_threshold_error_mv = {threshold_error:.2f}")
     return 0
 
 

@@ -315,6 +315,53 @@ def fit_enable(wake, band, threshold=ENABLE_THRESHOLD, width=ENABLE_WIDTH):
     return {"pole": pole, "threshold": threshold, "width": width, "dead": dead}
 
 
+# LEAD-OFF DETECTION
+def _sweep(level, value):
+    level = np.asarray(level, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if level.shape != value.shape or level.ndim != 1 or len(level) < 2:
+        raise FitError("sweep and reading differ in shape")
+    if not np.all(np.isfinite(level)) or not np.all(np.isfinite(value)):
+        raise FitError("the sweep has a non-finite point")
+    if np.any(np.diff(level) <= 0):
+        raise FitError("the sweep does not rise")
+    return level, value
+
+
+def rising_threshold(level, flag, vdd):
+    """Input level, as a fraction of vdd, at which a flag read along a rising sweep passes vdd / 2.
+
+    The flag must start below a tenth of vdd, end above nine tenths and pass the half once.
+    """
+    level, flag = _sweep(level, flag)
+    if not vdd > 0:
+        raise FitError(f"supply of {vdd:g} V")
+    if flag[0] > 0.1 * vdd or flag[-1] < 0.9 * vdd:
+        raise FitError(f"the flag runs from {flag[0]:.3f} to {flag[-1]:.3f} V, not from low to high")
+    above = flag > 0.5 * vdd
+    passes = np.flatnonzero(above[1:] != above[:-1])
+    if len(passes) != 1:
+        raise FitError(f"the flag passes half the supply {len(passes)} times")
+    return _crossing(level, flag, passes[0], 0.5 * vdd) / vdd
+
+
+def source_saturation(level, current, vdd):
+    """Saturation voltage of I0 tanh((vdd - V) / Vsat) that halves the current where the sweep does.
+
+    I0 is the current at the sweep's first point, and the first fall below I0 / 2 counts.
+    """
+    level, current = _sweep(level, current)
+    if not current[0] > 0:
+        raise FitError(f"the source's current starts at {current[0] * 1e9:.4g} nA")
+    below = np.flatnonzero(current < 0.5 * current[0])
+    if not len(below):
+        raise FitError(f"the source's current does not halve by {level[-1]:.3f} V")
+    half = _crossing(level, current, below[0] - 1, 0.5 * current[0])
+    if not half < vdd:
+        raise FitError(f"the source's current halves at {half:.3f} V, above the {vdd:g} V supply")
+    return (vdd - half) / math.atanh(0.5)
+
+
 # MODEL CARD
 def card(name, parameters):
     """A .model card for the compiled Verilog-A module fantrace."""

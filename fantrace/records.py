@@ -154,7 +154,7 @@ cload out 0 20p
 
 * TRIM PINS FROM THE RAILS
 {pins}
-nfantrace vdd 0 common common ref out trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd {model}
+nfantrace vdd 0 common common ref out trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 loffp loffn {model}
 
 .control
 pre_osdi {osdi}
@@ -473,7 +473,7 @@ rtrim3 trim3 0 1k
 rtrim2 trim2 0 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
-nfantrace vdd 0 inp inn ref out trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd {model}
+nfantrace vdd 0 inp inn ref out trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 loffp loffn {model}
 
 .control
 pre_osdi {osdi}

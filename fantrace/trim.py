@@ -24,7 +24,7 @@ cload out 0 20p
 
 * TRIM PINS FROM THE RAILS
 {pins}
-xdut vdd 0 inp inn ref out trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd fantrace
+xdut vdd 0 inp inn ref out trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 loffp loffn fantrace
 
 .control
 set num_threads=1

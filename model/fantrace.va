@@ -1,11 +1,13 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module fantrace(VDD, VSS, INP, INN, REF, OUT, TRIM6, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, EN);
+module fantrace(VDD, VSS, INP, INN, REF, OUT, TRIM6, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, EN,
+                LOEN, LOFFP, LOFFN);
     inout VDD, VSS, INP, INN, REF, OUT;
-    input TRIM6, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, EN;
+    input TRIM6, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, EN, LOEN;
+    output LOFFP, LOFFN;
     electrical VDD, VSS, INP, INN, REF, OUT;
-    electrical TRIM6, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, EN;
+    electrical TRIM6, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, EN, LOEN, LOFFP, LOFFN;
     electrical noise_in, gain_a, gain_b, supply_a, supply_b, enable_a, enable_b;
 
     // DIFFERENTIAL GAIN
@@ -54,8 +56,16 @@ module fantrace(VDD, VSS, INP, INN, REF, OUT, TRIM6, TRIM5, TRIM4, TRIM3, TRIM2,
     parameter real off_resistance = 425e3 from (0:inf);        // Ohm, OUT to REF while off
     parameter real output_resistance = 1.0 from (0:inf);       // Ohm
 
+    // LEAD-OFF DETECTION
+    parameter real leadoff_current = 5e-9 from [0:inf);        // A, each input, into the electrode
+    parameter real leadoff_saturation = 0.1 from (0:inf);      // V, roll-off below VDD
+    parameter real leadoff_threshold = 0.75 from (0:1);        // of VDD, rising
+    parameter real flag_width = 5e-3 from (0:inf);             // V, the flag's input transition
+    parameter real flag_resistance = 1e3 from (0:inf);         // Ohm
+
     real threshold, code_sum, dt, vos;
     real enable_level, enable_low, enable_high, enable;
+    real leadoff, trip;
 
     analog begin
         // TRIM CODE
@@ -121,5 +131,22 @@ module fantrace(VDD, VSS, INP, INN, REF, OUT, TRIM6, TRIM5, TRIM4, TRIM3, TRIM2,
 
         // SUPPLY
         I(VDD, VSS) <+ enable * supply_current + supply_leakage;
+
+        // LEAD-OFF ENABLE
+        // LOEN is read against half the supply, as EN is, and acts only while the macro runs.
+        leadoff = enable * 0.5 * (1.0 + tanh((V(LOEN, VSS) - threshold) / enable_logic_width));
+
+        // LEAD-OFF SOURCES
+        // Each source runs out of headroom as its input nears VDD.
+        I(VDD, INP) <+ leadoff * leadoff_current * tanh(V(VDD, INP) / leadoff_saturation);
+        I(VDD, INN) <+ leadoff * leadoff_current * tanh(V(VDD, INN) / leadoff_saturation);
+
+        // LEAD-OFF FLAGS
+        // One threshold, no hysteresis.
+        trip = leadoff_threshold * V(VDD, VSS);
+        I(LOFFP, VSS) <+ (V(LOFFP, VSS) - leadoff * V(VDD, VSS)
+            * 0.5 * (1.0 + tanh((V(INP, VSS) - trip) / flag_width))) / flag_resistance;
+        I(LOFFN, VSS) <+ (V(LOFFN, VSS) - leadoff * V(VDD, VSS)
+            * 0.5 * (1.0 + tanh((V(INN, VSS) - trip) / flag_width))) / flag_resistance;
     end
 endmodule

@@ -347,7 +347,7 @@ def test_wake_error_without_a_wake_fails():
         model.wake_error_pct(10e-6, 0.0)
 
 
-# EN TIED HIGH IN EVERY DECK BUT THE WAKE-UP
+# EN TIED HIGH IN EVERY DECK BUT THE WAKE-UP, LOEN LOW BUT FOR THE LEAD-OFF RUNS
 def device_line(deck, name):
     return next(line.split() for line in deck.splitlines() if line.startswith(name))
 
@@ -357,8 +357,175 @@ def test_decks_tie_en_high(tmp_path):
     bench = model.Bench(files, str(tmp_path), 1.8)
     for device, name in ((model.MODEL, "nfantrace"), (model.TRANSISTORS, "xdut")):
         nodes = device_line(bench.deck("t", device, "", card="card"), name)[1:-1]
-        assert len(nodes) == 14 and nodes[-1] == "vdd"
+        assert len(nodes) == 17 and nodes[13:] == ["vdd", "0", "loffp", "loffn"]
         wake = bench.deck("t", device, "", card="card", trim=model.MID_CODE_ON_RAILS,
                           template=model.ENABLE_BENCH, enable="en")
-        assert device_line(wake, name)[-2] == "en"
+        assert device_line(wake, name)[14:16] == ["en", "0"]
+        leadoff = bench.deck("t", device, "", card="card", trim=model.MID_CODE_ON_RAILS,
+                             template=model.LEADOFF_BENCH, leadoff="vdd")
+        assert device_line(leadoff, name)[14:18] == ["vdd", "vdd", "loffp", "loffn"]
         assert " ".join(device_line(wake, "ven")).endswith("100u {vdd} 100.01u 0 1000u 0 1000.01u {vdd})")
+
+
+# LEAD-OFF THRESHOLD FROM A RISING SWEEP
+LEVEL = np.linspace(0.9, 1.8, 451)
+
+
+def flag_step(level, trip, vdd=1.8):
+    return np.where(level > trip, vdd, 0.0)
+
+
+@pytest.mark.parametrize("trip", [1.3510, 1.4853])
+def test_rising_threshold_of_a_step(trip):
+    # the half-way point lies midway between the two points about the step
+    index = np.flatnonzero(LEVEL > trip)[0]
+    expected = (LEVEL[index - 1] + LEVEL[index]) / 2 / 1.8
+    assert modelfit.rising_threshold(LEVEL, flag_step(LEVEL, trip), 1.8) == pytest.approx(expected, rel=1e-12)
+
+
+def test_rising_threshold_is_a_fraction_of_the_supply():
+    flag = 1.62 * 0.5 * (1 + np.tanh((LEVEL - 1.2) / 5e-3))
+    assert modelfit.rising_threshold(LEVEL, flag, 1.62) == pytest.approx(1.2 / 1.62, rel=1e-9)
+
+
+@pytest.mark.parametrize("flag", [flag_step(LEVEL, 1.35)[::-1],
+                                  flag_step(LEVEL, 1.35) * (LEVEL < 1.5),
+                                  np.where((LEVEL > 1.3) & (LEVEL < 1.32), 1.8, 0) + flag_step(LEVEL, 1.4),
+                                  flag_step(LEVEL, 1.35) * 0.5])
+def test_flag_that_does_not_rise_once_fails(flag):
+    with pytest.raises(FitError):
+        modelfit.rising_threshold(LEVEL, flag, 1.8)
+
+
+@pytest.mark.parametrize("level", [LEVEL[::-1], np.where(LEVEL > 1.5, np.nan, LEVEL), LEVEL[:-1]])
+def test_bad_sweep_fails(level):
+    with pytest.raises(FitError):
+        modelfit.rising_threshold(level, flag_step(LEVEL, 1.35), 1.8)
+
+
+# LEAD-OFF SOURCE SATURATION
+@pytest.mark.parametrize("saturation, vdd", [(0.1, 1.8), (0.2, 1.8), (0.05, 1.62)])
+def test_saturation_of_the_model_equation(saturation, vdd):
+    level = np.linspace(0.5 * vdd, vdd, 2001)
+    current = 5e-9 * np.tanh((vdd - level) / saturation)
+    # the sweep's first point is not quite at full current, which reads 0.03% low at 0.2 V
+    assert modelfit.source_saturation(level, current, vdd) == pytest.approx(saturation, rel=1e-3)
+
+
+@pytest.mark.parametrize("current", [np.full(LEVEL.shape, 5e-9), -5e-9 * np.tanh((1.8 - LEVEL) / 0.1),
+                                     np.zeros(LEVEL.shape)])
+def test_source_that_does_not_halve_fails(current):
+    with pytest.raises(FitError):
+        modelfit.source_saturation(LEVEL, current, 1.8)
+
+
+# LEAD-OFF RUNS
+# The case tables are piecewise linear. INP's flag passes 0.9 V at 1.34875 V and its current
+# halves at 1.72 V. INN's flag passes at 1.392 V and its current halves at 1.77 V.
+CASE_THRESHOLD = {"inp": 1.34875 / 1.8, "inn": 1.392 / 1.8}
+CASE_SATURATION = {"inp": 0.08 / math.atanh(0.5), "inn": 0.03 / math.atanh(0.5)}
+SWEEP_COLUMNS = ("flag", "other", "current")
+
+
+def leadoff_bench(tmp_path, monkeypatch, tables, currents):
+    decks = {}
+
+    def fake(deck, folder, stem, names):
+        decks[stem] = deck
+        if stem.endswith("_sweep"):
+            for side, case in tables.items():
+                (tmp_path / f"{stem}_{side}.txt").write_text(case.read_text())
+            return {}
+        return currents
+    monkeypatch.setattr(model, "run", fake)
+    files = tuple(str(tmp_path / name) for name in ("header", "netlist", "top", "electrode"))
+    return model.Bench(files, str(tmp_path), 1.8), decks
+
+
+def case_tables(cases):
+    return {side: cases / f"model_leadoff_{side}.txt" for side in model.LEADOFF_SIDES}
+
+
+@pytest.mark.parametrize("kind", ["transistors", "model"])
+def test_leadoff_run(cases, tmp_path, monkeypatch, kind):
+    currents = {"current_inp": 5.1e-9, "current_inn": 4.8e-9}
+    bench, decks = leadoff_bench(tmp_path, monkeypatch, case_tables(cases), currents)
+    found, figures = bench.leadoff(kind, "card")
+    assert found == {"inp": 5.1e-9, "inn": 4.8e-9}
+    for side in model.LEADOFF_SIDES:
+        assert figures[side]["threshold"] == pytest.approx(CASE_THRESHOLD[side], rel=1e-9)
+        assert figures[side]["saturation"] == pytest.approx(CASE_SATURATION[side], rel=1e-9)
+
+    # each input's sweep reads its own flag, the rising way, with LOEN high
+    sweep = decks[f"{kind}_leadoff_sweep"]
+    assert "dc vforce_inp 0.9 1.8 0.002\n" in sweep and "dc vforce_inn 0.9 1.8 0.002\n" in sweep
+    inp, inn = sweep.split("* inp SWEPT")[1].split("* inn SWEPT")
+    assert "let flag = v(loffp)" in inp and "let other = v(loffn)" in inp
+    assert "let flag = v(loffn)" in inn and "let other = v(loffp)" in inn
+    for stem in (f"{kind}_leadoff", f"{kind}_leadoff_sweep"):
+        assert device_line(decks[stem], "xdut" if kind == "transistors" else "nfantrace")[14:16] == ["vdd", "vdd"]
+    assert ("bias did not hold" in sweep) == (kind == "transistors")
+
+
+@pytest.mark.parametrize("name, error, message", [
+    ("model_leadoff_exchanged.txt", FitError, "other flag"),
+    ("model_leadoff_garbled.txt", SimulationError, "not a number"),
+    (None, SimulationError, "no such table")])
+def test_bad_leadoff_run_fails(cases, tmp_path, monkeypatch, name, error, message):
+    tables = case_tables(cases)
+    if name:
+        tables["inp"] = cases / name
+    else:
+        del tables["inn"]
+    bench, _ = leadoff_bench(tmp_path, monkeypatch, tables, {"current_inp": 5e-9, "current_inn": 5e-9})
+    with pytest.raises(error, match=message):
+        bench.leadoff("transistors")
+
+
+def test_leadoff_parameters_are_the_means():
+    figures = {"inp": {"threshold": 0.74, "saturation": 0.12}, "inn": {"threshold": 0.76, "saturation": 0.08}}
+    parameters = model.fit_leadoff({"inp": 5.4e-9, "inn": 4.6e-9}, figures)
+    assert parameters == pytest.approx({"leadoff_current": 5.0e-9, "leadoff_threshold": 0.75,
+                                        "leadoff_saturation": 0.10}, rel=1e-12)
+
+
+@pytest.mark.parametrize("currents", [{"inp": 5e-9, "inn": 0.0}, {"inp": -5e-9, "inn": 5e-9}, {"inp": 5e-9}])
+def test_leadoff_fit_without_a_current_fails(currents):
+    figures = {side: {"threshold": 0.75, "saturation": 0.1} for side in model.LEADOFF_SIDES}
+    with pytest.raises(FitError):
+        model.fit_leadoff(currents, figures)
+
+
+# LEAD-OFF ERRORS
+@pytest.mark.parametrize("swap", [False, True])
+def test_leadoff_current_error_is_the_worse_input(swap):
+    transistors = {"inp": 4.8e-9, "inn": 5.3e-9}
+    model_currents = {"inp": 5.0e-9, "inn": 5.0e-9}
+    expected = 0.3 / 5.3 * 100
+    if swap:
+        transistors = {"inp": 5.3e-9, "inn": 4.8e-9}
+    assert model.leadoff_current_error_pct(model_currents, transistors) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("figure, reference", [(5.5e-9, 5.0e-9), (4.5e-9, 5.0e-9), (5.0e-9, 10.0e-9)])
+def test_leadoff_current_error_is_a_magnitude(figure, reference):
+    error = model.leadoff_current_error_pct({"inp": figure, "inn": reference}, {"inp": reference, "inn": reference})
+    assert error == pytest.approx(abs(figure - reference) / reference * 100, rel=1e-12)
+
+
+@pytest.mark.parametrize("model_currents, transistors", [
+    ({"inp": 5e-9, "inn": 5e-9}, {"inp": 5e-9, "inn": 0.0}),
+    ({"inp": 5e-9, "inn": 5e-9}, {"inp": 5e-9}),
+    ({"inp": 5e-9}, {"inp": 5e-9, "inn": 5e-9})])
+def test_leadoff_current_error_needs_both_inputs(model_currents, transistors):
+    with pytest.raises(FitError):
+        model.leadoff_current_error_pct(model_currents, transistors)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_leadoff_threshold_error_is_the_worse_input(swap):
+    transistors = {"inp": {"threshold": 0.745}, "inn": {"threshold": 0.752}}
+    fitted = {"inp": {"threshold": 0.75}, "inn": {"threshold": 0.75}}
+    if swap:
+        transistors = {"inp": transistors["inn"], "inn": transistors["inp"]}
+    assert model.leadoff_threshold_error_mv(fitted, transistors, 1.8) == pytest.approx(9.0, rel=1e-9)

@@ -255,12 +255,12 @@ def test_record_of_other_columns_fails(cases):
         records.read_record(str(cases / "wrdata_good.txt"), np.array([0.0, 1.0]))
 
 
-# EN TIED HIGH
+# EN TIED HIGH, LOEN LOW
 def test_record_decks_tie_en_high():
     time = np.arange(3) / records.RATE
     decks = (records.trim_deck("card", "model.osdi", "fantrace_fit", 9.99, ROOM),
              records.ecg_deck("card", "model.osdi", "fantrace_fit", time, np.zeros(3), np.zeros(3)))
     for deck in decks:
         nodes = next(line.split() for line in deck.splitlines() if line.startswith("nfantrace"))[1:-1]
-        assert len(nodes) == 14
-        assert nodes[-1] == "vdd"
+        assert len(nodes) == 17
+        assert nodes[13:] == ["vdd", "0", "loffp", "loffn"]

@@ -138,7 +138,10 @@ model/fantrace.va is a Verilog-A model of the macro for OpenVAF, with the same p
 - the VDD-to-output gain with two zeros and two poles, H(s) = h0 (1 + s/z1)(1 + s/z2) / ((1 + s/p3)(1 + s/p4)), so the PSRR is |A| / |H|;
 - input noise of density en^2 + kf / f^a (white_noise and flicker_noise, which ngspice's .noise reads);
 - the supply current, the running current times an enable factor plus a fitted leakage;
-- EN, read against half the supply and taken through two poles to a state whose steep tanh is the enable factor. The factor gates the signal path and the supply current, and while it is low OUT rests at REF through the network's fitted resistance, so the model shows the wake-up's dead time and its settling.
+- EN, read against half the supply and taken through two poles to a state whose steep tanh is the enable factor. The factor gates the signal path and the supply current, and while it is low OUT rests at REF through the network's fitted resistance, so the model shows the wake-up's dead time and its settling;
+- the lead-off detection, a current source on each input and a flag for each input.
+
+The lead-off part follows LOEN, read against half the supply as EN is, and acts only while the enable factor is up. Each input then draws leadoff_current from VDD into its electrode, rolled off by tanh((VDD - V) / leadoff_saturation) as the input nears VDD. Each flag is VDD times a tanh of its input about leadoff_threshold times VDD, 5 mV wide (flag_width), driven through 1 kOhm (flag_resistance). The model bench fits the current as the mean of the two inputs' with both electrodes on, the threshold from the rising flag of a DC sweep of each input in turn, and the saturation voltage from the level at which that sweep's current falls to half. The model has one threshold and no hysteresis, so its flag follows an input that hovers about the threshold, where the macro's comparator holds its state by its hysteresis. The running supply current is fitted with LOEN low, so it leaves out the comparators and the divider, and the sources make no noise in the model.
 
 The model bench (`python3 -m fantrace.model`) fits the parameters to the transistor macro at each sign-off corner and then runs the model beside it. The card fitted at tt is model/fantrace_tt.spice, copied there by `make records`. In the CI run the model's PSRR at 100 kHz was within 0.353 dB (tt), 0.335 dB (ss_cold) and 0.255 dB (ff_hot) of the transistors', its gain within 0.002%, its noise from 0.5 to 150 Hz within 0.001 uVrms, its offset at the fitted codes within 37 uV, and its wake-up within 0.39% (14.19, 17.02 and 10.74 us against 14.15, 16.99 and 10.70 us). Its power-down current is fitted to the transistors' at each corner. The largest offset error is at code 127, where the DAC's bits do not add exactly.
 
@@ -149,7 +152,7 @@ openvaf model/fantrace.va -o fantrace.osdi      # or make model, into build/
 
 * deck
 .include model/fantrace_tt.spice
-Nfantrace vdd 0 inp inn ref out trim6 trim5 trim4 trim3 trim2 trim1 trim0 en fantrace_fit
+Nfantrace vdd 0 inp inn ref out trim6 trim5 trim4 trim3 trim2 trim1 trim0 en loen loffp loffn fantrace_fit
 
 .control
 pre_osdi fantrace.osdi
@@ -157,7 +160,7 @@ pre_osdi fantrace.osdi
 .endc
 ```
 
-An OSDI device's name must start with N. EN is tied to VDD for normal operation and draws no current. Driven low, the model powers down after a short delay, OUT rests at REF through off_resistance and the supply draws supply_leakage. Driven high again, OUT is first pulled toward VSS and then settles within the wake-up time fitted at the card's corner. The enable state's two poles are symmetric, so after EN falls the model keeps its running current for several microseconds, where the macro parks in well under one. The card's parameters hold at the corner they were fitted at. Temperature moves only the offset terms, and the supply only through H(s). The model has no output swing limit, slew rate or input current, and its noise sources are silent in transient, like the kit's devices, so a transient that needs noise adds it as a seeded source (doc/records/ecg.md shows how).
+An OSDI device's name must start with N. EN is tied to VDD for normal operation and draws no current. Driven low, the model powers down after a short delay, OUT rests at REF through off_resistance and the supply draws supply_leakage. Driven high again, OUT is first pulled toward VSS and then settles within the wake-up time fitted at the card's corner. LOEN is tied to VSS unless lead-off detection is wanted, and draws no current either. The enable state's two poles are symmetric, so after EN falls the model keeps its running current for several microseconds, where the macro parks in well under one. The card's parameters hold at the corner they were fitted at. Temperature moves only the offset terms, and the supply only through H(s). The model has no output swing limit, slew rate or input current beyond the lead-off sources, and its noise sources are silent in transient, like the kit's devices, so a transient that needs noise adds it as a seeded source (doc/records/ecg.md shows how).
 
 ### Long records on the model
 
