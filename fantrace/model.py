@@ -31,10 +31,15 @@ OFF_AGREEMENT = (0.05, 5e-9)      # halves of the window, relative or absolute
 NETWORK_CURRENT = 1e-6
 
 # LEAD-OFF DETECTION
-# Each input in turn is swept from half the supply to the supply, the other held at vcm.
+# Each input in turn is led from vcm to 0.6 VDD, ramped slowly to VDD and led back, the other
+# held at vcm. The comparator lags by about 10 us at tt, 0.5 mV at the ramp's rate.
 LEADOFF_SIDES = ("inp", "inn")
-LEADOFF_SWEEP = (0.5, 1.0)        # of VDD
-LEADOFF_STEP = 2e-3               # V
+RAMP_START = 0.6                  # of VDD
+RAMP_RATE = 50.0                  # V/s
+RAMP_LEAD = 100e-6
+RAMP_SKIP = 20e-6                 # past the corner, where the pins still carry the lead's capacitive current
+RAMP_SETTLE = 200e-6
+RAMP_MAX_STEP = 10e-6
 
 BENCH = """
 .options sparse
@@ -218,18 +223,18 @@ quit 0
 .endc
 """
 
+# A DC sweep of the comparators fell back to gmin stepping at a third of its points and read the
+# threshold 47 mV below a slow ramp at tt, so the threshold comes from a ramp.
 LEADOFF_BENCH = """
 * SUPPLY
 vsupply vdd 0 {{vdd}}
 
 * INPUTS DRIVEN DIRECTLY
-vforce_inp inp 0 {{vcm}}
-vforce_inn inn 0 {{vcm}}
+vforce_inp inp 0 pwl({ramp_inp})
+vforce_inn inn 0 pwl({ramp_inn})
 
-* REFERENCE AND LOADS
-vreference refdrive 0 {{vref}}
-rreference refdrive ref 10
-cload out 0 20p
+* REFERENCE AND FLAG LOADS
+vreference ref 0 {{vref}}
 cflagp loffp 0 100f
 cflagn loffn 0 100f
 
@@ -237,24 +242,53 @@ cflagn loffn 0 100f
 {device}
 """
 
-# A DC sweep starts from the previous point, so a rising sweep reads the rising threshold.
-LEADOFF_SIDE = """* {side} SWEPT
-dc vforce_{side} {start:.6g} {stop:.6g} {step:g}
-{check}
-let flag = v({flag})
-let other = v({other})
-let current = i(vforce_{side})
-wrdata {stem}_{side}.txt flag other current
-"""
+# The ramp runs the bias and the lead-off block alone. With an input near VDD the op amps
+# saturate, and a transient of the whole macro takes minutes.
+BLOCKS = """xbias vdd 0 vbp vbn vcn vbt vdd enb fantrace_bias
+xleadoff vdd 0 inp inn loffp loffn vbp vdd {leadoff} fantrace_leadoff"""
 
-SWEEP_CHECK = """let headroom_sweep = vecmin(v(vdd) - v(xdut.vbp))
-let level_sweep = vecmin(v(xdut.vbn))
-if headroom_sweep < 0.3 or level_sweep < 0.3
-  echo bias did not hold over the sweep
+RAMP_CHECK = """let headroom_ramp = vecmin(v(vdd) - v(vbp))
+let level_ramp = vecmin(v(vbn))
+if headroom_ramp < 0.3 or level_ramp < 0.3
+  echo bias did not hold over the ramp
   quit 1
 end"""
 
+LEADOFF_RAMP = """.control
+option method=gear
+save {saves}
+tran 1u {stop:.6g} 0 {max_step:g}
+{check}
+let level_inp = v(inp)
+let level_inn = v(inn)
+let current_inp = i(vforce_inp)
+let current_inn = i(vforce_inn)
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata {stem}.txt level_inp level_inn loffp loffn current_inp current_inn
+quit 0
+.endc
+"""
+RAMP_COLUMNS = ("level_inp", "level_inn", "loffp", "loffn", "current_inp", "current_inn")
+
 FLAGS = {"inp": ("loffp", "loffn"), "inn": ("loffn", "loffp")}
+
+
+def ramps(vdd):
+    """PWL points of each input, the window of each input's slow ramp, and the run's length."""
+    slow = (1.0 - RAMP_START) * vdd / RAMP_RATE
+    length = 2 * RAMP_LEAD + slow + RAMP_SETTLE
+    points, windows = {}, {}
+    for index, side in enumerate(LEADOFF_SIDES):
+        begin = index * length
+        start = begin + RAMP_LEAD
+        windows[side] = (start + RAMP_SKIP, start + slow)
+        pairs = [] if begin == 0 else [(0.0, "{vcm}")]
+        pairs += [(begin, "{vcm}"), (start, f"{RAMP_START * vdd:.6g}"), (start + slow, f"{vdd:.6g}"),
+                  (start + slow + RAMP_LEAD, "{vcm}")]
+        points[side] = " ".join(f"{time:.9g} {level}" for time, level in pairs)
+    return points, windows, len(LEADOFF_SIDES) * length
 
 
 def pins(code):
@@ -288,18 +322,18 @@ class Bench:
         self.folder, self.vdd = folder, vdd
 
     def deck(self, title, device, control, temp=None, card=None, trim=TRIM_NETS, template=BENCH,
-             enable="vdd", leadoff="0"):
+             enable="vdd", leadoff="0", fields=None):
         lines = [title, f".include {self.header}"]
         if temp is not None:
             lines.append(f".temp {temp:g}")
-        if device == TRANSISTORS:
+        if device != MODEL:
             lines += [f".include {self.netlist}", f".include {self.top}"]
         else:
             lines.append(f".include {card}")
         lines.append(f".include {self.electrode}")
         sources = pins(search.MID_CODE) if trim == TRIM_NETS else ""
         body = template.format(pins=sources, device=device.format(trim=trim, enable=enable, leadoff=leadoff),
-                               **EDGES)
+                               **EDGES, **(fields or {}))
         return "\n".join(lines) + "\n" + body + control + ".end\n"
 
     def responses(self, kind, card=None):
@@ -350,10 +384,9 @@ class Bench:
         return {code: values[f"offset_{code}"] for code in codes}
 
     def leadoff(self, kind, card=None):
-        """Each input's current with both electrodes on, and the tables of each input swept
-        with LOEN high."""
-        device, check, sweep_check = ((TRANSISTORS, BIAS_CHECK, SWEEP_CHECK) if kind == "transistors"
-                                      else (MODEL, "", ""))
+        """Each input's current with both electrodes on, and the threshold and source saturation
+        of each input from a slow ramp, all with LOEN high."""
+        device, check = (TRANSISTORS, BIAS_CHECK) if kind == "transistors" else (MODEL, "")
         stem = f"{kind}_leadoff"
         control = LEADOFF_CURRENT.format(check=check)
         values = run(self.deck(f"fantrace {kind} lead-off current", device, control, card=card,
@@ -361,20 +394,18 @@ class Bench:
                      self.folder, stem, [f"current_{side}" for side in LEADOFF_SIDES])
         currents = {side: values[f"current_{side}"] for side in LEADOFF_SIDES}
 
-        stem = f"{kind}_leadoff_sweep"
-        start, stop = (fraction * self.vdd for fraction in LEADOFF_SWEEP)
-        sweeps = [LEADOFF_SIDE.format(side=side, flag=FLAGS[side][0], other=FLAGS[side][1], start=start,
-                                      stop=stop, step=LEADOFF_STEP, check=sweep_check, stem=stem)
-                  for side in LEADOFF_SIDES]
-        control = "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "op", check, *sweeps,
-                             "quit 0", ".endc"]) + "\n"
+        stem = f"{kind}_leadoff_ramp"
+        points, windows, stop = ramps(self.vdd)
+        saves = "v(inp) v(inn) v(loffp) v(loffn) i(vforce_inp) i(vforce_inn)"
+        if kind == "transistors":
+            device, check, saves = BLOCKS, RAMP_CHECK, saves + " v(vdd) v(vbp) v(vbn)"
+        control = LEADOFF_RAMP.format(saves=saves, stop=stop, max_step=RAMP_MAX_STEP, check=check, stem=stem)
         run(self.deck(f"fantrace {kind} lead-off threshold", device, control, card=card,
-                      trim=MID_CODE_ON_RAILS, template=LEADOFF_BENCH, leadoff="vdd"),
+                      trim=MID_CODE_ON_RAILS, template=LEADOFF_BENCH, leadoff="vdd",
+                      fields={f"ramp_{side}": points[side] for side in LEADOFF_SIDES}),
             self.folder, stem, ())
-        tables = {side: read_table(os.path.join(self.folder, f"{stem}_{side}.txt"), "v-sweep",
-                                   ("flag", "other", "current"), rows=10)
-                  for side in LEADOFF_SIDES}
-        return currents, leadoff_figures(tables, self.vdd)
+        table = read_table(os.path.join(self.folder, f"{stem}.txt"), "time", RAMP_COLUMNS, rows=10)
+        return currents, leadoff_figures(table, windows, self.vdd)
 
 
 def offset_codes(temp):
@@ -395,21 +426,27 @@ def wake_figures(table):
     }
 
 
-def leadoff_figures(tables, vdd):
-    """Rising threshold (of VDD) and source saturation voltage of each input from its sweep.
+def leadoff_figures(table, windows, vdd):
+    """Rising threshold (of VDD) and source saturation voltage of each input from its window of
+    the ramp table.
 
-    The other input's flag must stay low throughout, so that each flag answers its own input.
+    The other input's flag must stay low throughout the window, so that each flag answers its
+    own input.
     """
     figures = {}
     for side in LEADOFF_SIDES:
-        if side not in tables:
-            raise FitError(f"no lead-off sweep of {side}")
-        table = tables[side]
-        level = table["v-sweep"]
-        if np.max(table["other"]) > 0.1 * vdd:
-            raise FitError(f"the other flag rises to {np.max(table['other']):.3f} V while {side} is swept")
-        figures[side] = {"threshold": modelfit.rising_threshold(level, table["flag"], vdd),
-                         "saturation": modelfit.source_saturation(level, table["current"], vdd)}
+        if side not in windows:
+            raise FitError(f"no ramp window for {side}")
+        low, high = windows[side]
+        inside = (table["time"] >= low) & (table["time"] <= high)
+        if np.count_nonzero(inside) < 10:
+            raise FitError(f"the ramp of {side} holds {np.count_nonzero(inside)} points")
+        flag, other = (table[name][inside] for name in FLAGS[side])
+        if np.max(other) > 0.1 * vdd:
+            raise FitError(f"the other flag rises to {np.max(other):.3f} V while {side} is ramped")
+        level = table[f"level_{side}"][inside]
+        figures[side] = {"threshold": modelfit.rising_threshold(level, flag, vdd),
+                         "saturation": modelfit.source_saturation(level, table[f"current_{side}"][inside], vdd)}
     return figures
 
 

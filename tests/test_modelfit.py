@@ -361,8 +361,8 @@ def test_decks_tie_en_high(tmp_path):
         wake = bench.deck("t", device, "", card="card", trim=model.MID_CODE_ON_RAILS,
                           template=model.ENABLE_BENCH, enable="en")
         assert device_line(wake, name)[14:16] == ["en", "0"]
-        leadoff = bench.deck("t", device, "", card="card", trim=model.MID_CODE_ON_RAILS,
-                             template=model.LEADOFF_BENCH, leadoff="vdd")
+        leadoff = bench.deck("t", device, "", card="card", trim=model.MID_CODE_ON_RAILS, template=model.BENCH,
+                             leadoff="vdd")
         assert device_line(leadoff, name)[14:18] == ["vdd", "vdd", "loffp", "loffn"]
         assert " ".join(device_line(wake, "ven")).endswith("100u {vdd} 100.01u 0 1000u 0 1000.01u {vdd})")
 
@@ -419,66 +419,92 @@ def test_source_that_does_not_halve_fails(current):
         modelfit.source_saturation(LEVEL, current, 1.8)
 
 
-# LEAD-OFF RUNS
-# The case tables are piecewise linear. INP's flag passes 0.9 V at 1.34875 V and its current
-# halves at 1.72 V. INN's flag passes at 1.392 V and its current halves at 1.77 V.
+# LEAD-OFF RAMP
+def test_ramps_at_1_8_v():
+    points, windows, stop = model.ramps(1.8)
+    # 0.72 V from 0.6 VDD to VDD at 50 V/s takes 14.4 ms, each input's part 14.8 ms
+    assert points["inp"] == "0 {vcm} 0.0001 1.08 0.0145 1.8 0.0146 {vcm}"
+    assert points["inn"] == "0 {vcm} 0.0148 {vcm} 0.0149 1.08 0.0293 1.8 0.0294 {vcm}"
+    assert windows["inp"] == pytest.approx((0.12e-3, 14.5e-3), rel=1e-12)
+    assert windows["inn"] == pytest.approx((14.92e-3, 29.3e-3), rel=1e-12)
+    assert stop == pytest.approx(29.6e-3, rel=1e-12)
+
+
+# The case table is piecewise linear, INP ramped from 1 to 11 ms and INN from 21 to 31 ms.
+# INP's flag passes 0.9 V at 1.34875 V and its current halves at 1.72 V. INN's flag passes at
+# 1.392 V and its current halves at 1.77 V.
+CASE_WINDOWS = {"inp": (1e-3, 11e-3), "inn": (21e-3, 31e-3)}
 CASE_THRESHOLD = {"inp": 1.34875 / 1.8, "inn": 1.392 / 1.8}
 CASE_SATURATION = {"inp": 0.08 / math.atanh(0.5), "inn": 0.03 / math.atanh(0.5)}
-SWEEP_COLUMNS = ("flag", "other", "current")
 
 
-def leadoff_bench(tmp_path, monkeypatch, tables, currents):
+def ramp_table(path):
+    return read_table(str(path), "time", model.RAMP_COLUMNS)
+
+
+def test_leadoff_figures_of_a_known_ramp(cases):
+    figures = model.leadoff_figures(ramp_table(cases / "model_leadoff_ramp.txt"), CASE_WINDOWS, 1.8)
+    for side in model.LEADOFF_SIDES:
+        assert figures[side]["threshold"] == pytest.approx(CASE_THRESHOLD[side], rel=1e-9)
+        assert figures[side]["saturation"] == pytest.approx(CASE_SATURATION[side], rel=1e-9)
+
+
+@pytest.mark.parametrize("name, windows, message", [
+    ("model_leadoff_exchanged.txt", CASE_WINDOWS, "other flag"),
+    ("model_leadoff_ramp.txt", {"inp": (1e-3, 5e-3), "inn": (21e-3, 31e-3)}, "holds 5 points"),
+    ("model_leadoff_ramp.txt", {"inp": (1e-3, 15e-3), "inn": (21e-3, 31e-3)}, "does not rise"),
+    ("model_leadoff_ramp.txt", {"inn": (21e-3, 31e-3)}, "no ramp window")])
+def test_unusable_ramp_fails(cases, name, windows, message):
+    with pytest.raises(FitError, match=message):
+        model.leadoff_figures(ramp_table(cases / name), windows, 1.8)
+
+
+def leadoff_bench(tmp_path, monkeypatch, case, currents):
     decks = {}
 
     def fake(deck, folder, stem, names):
         decks[stem] = deck
-        if stem.endswith("_sweep"):
-            for side, case in tables.items():
-                (tmp_path / f"{stem}_{side}.txt").write_text(case.read_text())
+        if stem.endswith("_ramp"):
+            if case is not None:
+                (tmp_path / f"{stem}.txt").write_text(case.read_text())
             return {}
         return currents
+    ramps = model.ramps
     monkeypatch.setattr(model, "run", fake)
+    monkeypatch.setattr(model, "ramps", lambda vdd: (ramps(vdd)[0], CASE_WINDOWS, ramps(vdd)[2]))
     files = tuple(str(tmp_path / name) for name in ("header", "netlist", "top", "electrode"))
     return model.Bench(files, str(tmp_path), 1.8), decks
-
-
-def case_tables(cases):
-    return {side: cases / f"model_leadoff_{side}.txt" for side in model.LEADOFF_SIDES}
 
 
 @pytest.mark.parametrize("kind", ["transistors", "model"])
 def test_leadoff_run(cases, tmp_path, monkeypatch, kind):
     currents = {"current_inp": 5.1e-9, "current_inn": 4.8e-9}
-    bench, decks = leadoff_bench(tmp_path, monkeypatch, case_tables(cases), currents)
+    bench, decks = leadoff_bench(tmp_path, monkeypatch, cases / "model_leadoff_ramp.txt", currents)
     found, figures = bench.leadoff(kind, "card")
     assert found == {"inp": 5.1e-9, "inn": 4.8e-9}
     for side in model.LEADOFF_SIDES:
         assert figures[side]["threshold"] == pytest.approx(CASE_THRESHOLD[side], rel=1e-9)
-        assert figures[side]["saturation"] == pytest.approx(CASE_SATURATION[side], rel=1e-9)
 
-    # each input's sweep reads its own flag, the rising way, with LOEN high
-    sweep = decks[f"{kind}_leadoff_sweep"]
-    assert "dc vforce_inp 0.9 1.8 0.002\n" in sweep and "dc vforce_inn 0.9 1.8 0.002\n" in sweep
-    inp, inn = sweep.split("* inp SWEPT")[1].split("* inn SWEPT")
-    assert "let flag = v(loffp)" in inp and "let other = v(loffn)" in inp
-    assert "let flag = v(loffn)" in inn and "let other = v(loffp)" in inn
-    for stem in (f"{kind}_leadoff", f"{kind}_leadoff_sweep"):
-        assert device_line(decks[stem], "xdut" if kind == "transistors" else "nfantrace")[14:16] == ["vdd", "vdd"]
-    assert ("bias did not hold" in sweep) == (kind == "transistors")
-
-
-@pytest.mark.parametrize("name, error, message", [
-    ("model_leadoff_exchanged.txt", FitError, "other flag"),
-    ("model_leadoff_garbled.txt", SimulationError, "not a number"),
-    (None, SimulationError, "no such table")])
-def test_bad_leadoff_run_fails(cases, tmp_path, monkeypatch, name, error, message):
-    tables = case_tables(cases)
-    if name:
-        tables["inp"] = cases / name
+    # LOEN high in both runs; the ramp drives each input from its own PWL
+    current, ramp = decks[f"{kind}_leadoff"], decks[f"{kind}_leadoff_ramp"]
+    name = "xdut" if kind == "transistors" else "nfantrace"
+    assert device_line(current, name)[14:16] == ["vdd", "vdd"]
+    if kind == "transistors":
+        assert device_line(ramp, "xleadoff")[1:] == ["vdd", "0", "inp", "inn", "loffp", "loffn", "vbp", "vdd", "vdd",
+                                                     "fantrace_leadoff"]
+        assert "bias did not hold" in ramp
     else:
-        del tables["inn"]
-    bench, _ = leadoff_bench(tmp_path, monkeypatch, tables, {"current_inp": 5e-9, "current_inn": 5e-9})
-    with pytest.raises(error, match=message):
+        assert device_line(ramp, name)[14:18] == ["vdd", "vdd", "loffp", "loffn"]
+        assert "bias did not" not in ramp
+    assert " ".join(device_line(ramp, "vforce_inp")).endswith("pwl(0 {vcm} 0.0001 1.08 0.0145 1.8 0.0146 {vcm})")
+    assert "tran 1u 0.0296 0 1e-05" in ramp
+
+
+@pytest.mark.parametrize("name, message", [("model_leadoff_garbled.txt", "not a number"), (None, "no such table")])
+def test_bad_leadoff_run_fails(cases, tmp_path, monkeypatch, name, message):
+    bench, _ = leadoff_bench(tmp_path, monkeypatch, cases / name if name else None,
+                             {"current_inp": 5e-9, "current_inn": 5e-9})
+    with pytest.raises(SimulationError, match=message):
         bench.leadoff("transistors")
 
 

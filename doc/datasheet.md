@@ -141,9 +141,11 @@ model/fantrace.va is a Verilog-A model of the macro for OpenVAF, with the same p
 - EN, read against half the supply and taken through two poles to a state whose steep tanh is the enable factor. The factor gates the signal path and the supply current, and while it is low OUT rests at REF through the network's fitted resistance, so the model shows the wake-up's dead time and its settling;
 - the lead-off detection, a current source on each input and a flag for each input.
 
-The lead-off part follows LOEN, read against half the supply as EN is, and acts only while the enable factor is up. Each input then draws leadoff_current from VDD into its electrode, rolled off by tanh((VDD - V) / leadoff_saturation) as the input nears VDD. Each flag is VDD times a tanh of its input about leadoff_threshold times VDD, 5 mV wide (flag_width), driven through 1 kOhm (flag_resistance). The model bench fits the current as the mean of the two inputs' with both electrodes on, the threshold from the rising flag of a DC sweep of each input in turn, and the saturation voltage from the level at which that sweep's current falls to half. The model has one threshold and no hysteresis, so its flag follows an input that hovers about the threshold, where the macro's comparator holds its state by its hysteresis. The running supply current is fitted with LOEN low, so it leaves out the comparators and the divider, and the sources make no noise in the model.
+The lead-off part follows LOEN, read against half the supply as EN is, and acts only while the enable factor is up. Each input then draws leadoff_current from VDD into its electrode, rolled off by tanh((VDD - V) / leadoff_saturation) as the input nears VDD. Each flag is VDD times a tanh of its input about leadoff_threshold times VDD, 5 mV wide (flag_width), driven through 1 kOhm (flag_resistance). The model bench fits the current as the mean of the two inputs' with both electrodes on. The threshold and the saturation voltage come from a transient of the bias and lead-off blocks alone, in which each input in turn is ramped at 50 V/s from 0.6 VDD to VDD. The threshold is the input level at which the rising flag passes VDD / 2, and the saturation voltage follows from the level at which the source's current falls to half. The model has one threshold and no hysteresis, so its flag follows an input that hovers about the threshold, where the macro's comparator holds its state by its hysteresis. The running supply current is fitted with LOEN low, so it leaves out the comparators and the divider, and the sources make no noise in the model.
 
 The model bench (`python3 -m fantrace.model`) fits the parameters to the transistor macro at each sign-off corner and then runs the model beside it. The card fitted at tt is model/fantrace_tt.spice, copied there by `make records`. In the CI run the model's PSRR at 100 kHz was within 0.353 dB (tt), 0.335 dB (ss_cold) and 0.255 dB (ff_hot) of the transistors', its gain within 0.002%, its noise from 0.5 to 150 Hz within 0.001 uVrms, its offset at the fitted codes within 37 uV, and its wake-up within 0.39% (14.19, 17.02 and 10.74 us against 14.15, 16.99 and 10.70 us). Its power-down current is fitted to the transistors' at each corner. The largest offset error is at code 127, where the DAC's bits do not add exactly.
+
+The lead-off part was compared in `signoff sim signoff/fantrace.toml model` runs at tt, ss_cold and ff_hot, with the lead-off block as schematic and the other blocks extracted. The model's lead-off current agreed with the transistors' to the printed 0.1 pA (4.9925, 3.7241 and 6.8492 nA), and its threshold to the printed 0.01 mV (0.7632, 0.7605 and 0.7650 of VDD). The fitted saturation voltages were 33.1, 28.9 and 38.5 mV.
 
 To use the model in a top-level ngspice run:
 
