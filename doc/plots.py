@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import matplotlib
@@ -7,11 +8,13 @@ import numpy as np
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
-RUN = "build/signoff/fantrace.sim.curves/spec/curves/tt"
-MODEL_RUN = "build/signoff/fantrace.sim.model/spec/model/tt"
-WAKE_RUN = "build/signoff/fantrace.sim.wake/spec/wake/tt"
+CORNER = "tt"
+RUN = f"build/signoff/fantrace.sim.curves/spec/curves/{CORNER}"
+MODEL_RUN = f"build/signoff/fantrace.sim.model/spec/model/{CORNER}"
+WAKE_RUN = f"build/signoff/fantrace.sim.wake/spec/wake/{CORNER}"
+LEAD_OFF_RUN = f"build/signoff/fantrace.sim.leadoff/spec/leadoff/{CORNER}"
+LEAD_OPEN = (4e-3, 10e-3)         # INP's lead in the leadoff bench
 OUTPUT = "doc"
-NOTE = "extracted op amp and fitted model, tt"
 
 
 def read(run, name, columns=2):
@@ -24,9 +27,36 @@ def read(run, name, columns=2):
     return data.T
 
 
+# Netlists as signoff lists them in the run's cells.spice
+def simulated(run, model=False):
+    path = os.path.join(run, "cells.spice")
+    if not os.path.isfile(path):
+        sys.exit(f"plots: {path} is missing; run the curves and wake benches first")
+    with open(path) as handle:
+        text = handle.read()
+    blocks = {}
+    for name, kind in re.findall(r"^\* (\w+)(, [^\n]*)?$", text, flags=re.MULTILINE):
+        if not re.search(rf"^\.subckt {name}\s", text, flags=re.MULTILINE | re.IGNORECASE):
+            continue
+        if kind not in ("", ", extracted by Magic"):
+            sys.exit(f"plots: {path} gives {name} an unknown netlist ({kind[2:]})")
+        blocks[name] = bool(kind)
+    if not blocks:
+        sys.exit(f"plots: {path} names no block")
+    schematic = sorted(name for name, extracted in blocks.items() if not extracted)
+    if not schematic:
+        netlists = "every block extracted"
+    elif len(schematic) == len(blocks):
+        netlists = "every block from its schematic"
+    else:
+        netlists = " and ".join(schematic) + " from the schematic, the other blocks extracted"
+    text = f"{CORNER}, {netlists}"
+    return text + " and the fitted model" if model else text
+
+
 def save(figure, axes, title, name):
     axes.set_xlabel("frequency (Hz)")
-    axes.set_title(title + ", " + NOTE, fontsize=9)
+    axes.set_title(title + "\n" + simulated(RUN, model=True), fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -79,7 +109,8 @@ def wake_up():
     zoom.set_ylim(settled - 10, settled + 10)
     zoom.set_ylabel("mV")
     zoom.set_xlabel("time from EN rising (us)")
-    whole.set_title("Wake-up after 200 us powered down, inputs shorted, code 64, tt", fontsize=9)
+    whole.set_title("Wake-up after 200 us powered down, inputs shorted, code 64\n"
+                    + simulated(WAKE_RUN), fontsize=9)
     for axes in (whole, zoom):
         axes.grid(True, alpha=0.3)
         axes.legend(fontsize=8)
@@ -87,7 +118,33 @@ def wake_up():
     figure.savefig(os.path.join(OUTPUT, "wake.png"))
 
 
+def lead_off():
+    time, flag_p, flag_n, output = read(LEAD_OFF_RUN, "leadoff.dat", 4)
+    shown = (time > 2e-3) & (time < 22e-3)
+    milliseconds = time[shown] * 1e3
+    before = output[np.searchsorted(time, LEAD_OPEN[0]) - 1]
+
+    figure, (flags, amplifier) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 4.4), dpi=100)
+    flags.plot(milliseconds, flag_p[shown], label="LOFFP")
+    flags.plot(milliseconds, flag_n[shown], "--", label="LOFFN")
+    flags.set_ylabel("V")
+    amplifier.plot(milliseconds, output[shown], label="OUT - REF")
+    amplifier.axhspan(before - 1.5, before + 1.5, alpha=0.15, label="1.5 mV about its value before")
+    amplifier.set_ylim(before - 20, before + 20)
+    amplifier.set_ylabel("mV")
+    amplifier.set_xlabel("time (ms)")
+    for axes in (flags, amplifier):
+        axes.axvspan(LEAD_OPEN[0] * 1e3, LEAD_OPEN[1] * 1e3, color="grey", alpha=0.1)
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=8, loc="upper right")
+    flags.set_title("INP's lead open from 4 to 10 ms (shaded), LOEN high\n"
+                    + simulated(LEAD_OFF_RUN), fontsize=9)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUTPUT, "leadoff.png"))
+
+
 if __name__ == "__main__":
     frequency_response()
     noise_density()
     wake_up()
+    lead_off()
