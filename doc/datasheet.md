@@ -145,7 +145,7 @@ The lead-off part follows LOEN, read against half the supply as EN is, and acts 
 
 The model bench (`python3 -m fantrace.model`) fits the parameters to the transistor macro at each sign-off corner and then runs the model beside it. The card fitted at tt is model/fantrace_tt.spice, copied there by `make records`. In the CI run the model's PSRR at 100 kHz was within 0.353 dB (tt), 0.335 dB (ss_cold) and 0.255 dB (ff_hot) of the transistors', its gain within 0.002%, its noise from 0.5 to 150 Hz within 0.001 uVrms, its offset at the fitted codes within 37 uV, and its wake-up within 0.39% (14.19, 17.02 and 10.74 us against 14.15, 16.99 and 10.70 us). Its power-down current is fitted to the transistors' at each corner. The largest offset error is at code 127, where the DAC's bits do not add exactly.
 
-The lead-off part was compared in `signoff sim signoff/fantrace.toml model` runs at tt, ss_cold and ff_hot, with the lead-off block as schematic and the other blocks extracted. The model's lead-off current agreed with the transistors' to the printed 0.1 pA (4.9925, 3.7241 and 6.8492 nA), and its threshold to the printed 0.01 mV (0.7632, 0.7605 and 0.7650 of VDD). The fitted saturation voltages were 33.1, 28.9 and 38.5 mV.
+The lead-off part was compared in `signoff sim signoff/fantrace.toml model` runs of a41f3c4 at tt, ss_cold and ff_hot, with every block extracted. The model's lead-off current agreed with the transistors' to the printed 0.1 pA (4.9925, 3.7241 and 6.8492 nA), and its threshold to the printed 0.01 mV (0.7637, 0.7606 and 0.7651 of VDD). The fitted saturation voltages were 33.2, 28.9 and 38.6 mV.
 
 To use the model in a top-level ngspice run:
 
