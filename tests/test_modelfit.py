@@ -347,7 +347,7 @@ def test_wake_error_without_a_wake_fails():
         model.wake_error_pct(10e-6, 0.0)
 
 
-# EN TIED HIGH IN EVERY DECK BUT THE WAKE-UP
+# EN TIED HIGH IN EVERY DECK BUT THE WAKE-UP, LOEN LOW BUT FOR THE LEAD-OFF RUNS
 def device_line(deck, name):
     return next(line.split() for line in deck.splitlines() if line.startswith(name))
 
@@ -357,8 +357,201 @@ def test_decks_tie_en_high(tmp_path):
     bench = model.Bench(files, str(tmp_path), 1.8)
     for device, name in ((model.MODEL, "nfantrace"), (model.TRANSISTORS, "xdut")):
         nodes = device_line(bench.deck("t", device, "", card="card"), name)[1:-1]
-        assert len(nodes) == 14 and nodes[-1] == "vdd"
+        assert len(nodes) == 17 and nodes[13:] == ["vdd", "0", "loffp", "loffn"]
         wake = bench.deck("t", device, "", card="card", trim=model.MID_CODE_ON_RAILS,
                           template=model.ENABLE_BENCH, enable="en")
-        assert device_line(wake, name)[-2] == "en"
+        assert device_line(wake, name)[14:16] == ["en", "0"]
+        leadoff = bench.deck("t", device, "", card="card", trim=model.MID_CODE_ON_RAILS, template=model.BENCH,
+                             leadoff="vdd")
+        assert device_line(leadoff, name)[14:18] == ["vdd", "vdd", "loffp", "loffn"]
         assert " ".join(device_line(wake, "ven")).endswith("100u {vdd} 100.01u 0 1000u 0 1000.01u {vdd})")
+
+
+# LEAD-OFF THRESHOLD FROM A RISING SWEEP
+LEVEL = np.linspace(0.9, 1.8, 451)
+
+
+def flag_step(level, trip, vdd=1.8):
+    return np.where(level > trip, vdd, 0.0)
+
+
+@pytest.mark.parametrize("trip", [1.3510, 1.4853])
+def test_rising_threshold_of_a_step(trip):
+    # the half-way point lies midway between the two points about the step
+    index = np.flatnonzero(LEVEL > trip)[0]
+    expected = (LEVEL[index - 1] + LEVEL[index]) / 2 / 1.8
+    assert modelfit.rising_threshold(LEVEL, flag_step(LEVEL, trip), 1.8) == pytest.approx(expected, rel=1e-12)
+
+
+def test_rising_threshold_is_a_fraction_of_the_supply():
+    flag = 1.62 * 0.5 * (1 + np.tanh((LEVEL - 1.2) / 5e-3))
+    assert modelfit.rising_threshold(LEVEL, flag, 1.62) == pytest.approx(1.2 / 1.62, rel=1e-9)
+
+
+@pytest.mark.parametrize("flag", [flag_step(LEVEL, 1.35)[::-1],
+                                  flag_step(LEVEL, 1.35) * (LEVEL < 1.5),
+                                  np.where((LEVEL > 1.3) & (LEVEL < 1.32), 1.8, 0) + flag_step(LEVEL, 1.4),
+                                  flag_step(LEVEL, 1.35) * 0.5])
+def test_flag_that_does_not_rise_once_fails(flag):
+    with pytest.raises(FitError):
+        modelfit.rising_threshold(LEVEL, flag, 1.8)
+
+
+@pytest.mark.parametrize("level", [LEVEL[::-1], np.where(LEVEL > 1.5, np.nan, LEVEL), LEVEL[:-1]])
+def test_bad_sweep_fails(level):
+    with pytest.raises(FitError):
+        modelfit.rising_threshold(level, flag_step(LEVEL, 1.35), 1.8)
+
+
+# LEAD-OFF SOURCE SATURATION
+@pytest.mark.parametrize("saturation, vdd", [(0.1, 1.8), (0.2, 1.8), (0.05, 1.62)])
+def test_saturation_of_the_model_equation(saturation, vdd):
+    level = np.linspace(0.5 * vdd, vdd, 2001)
+    current = 5e-9 * np.tanh((vdd - level) / saturation)
+    # the sweep's first point is not quite at full current, which reads 0.03% low at 0.2 V
+    assert modelfit.source_saturation(level, current, vdd) == pytest.approx(saturation, rel=1e-3)
+
+
+@pytest.mark.parametrize("current", [np.full(LEVEL.shape, 5e-9), -5e-9 * np.tanh((1.8 - LEVEL) / 0.1),
+                                     np.zeros(LEVEL.shape)])
+def test_source_that_does_not_halve_fails(current):
+    with pytest.raises(FitError):
+        modelfit.source_saturation(LEVEL, current, 1.8)
+
+
+# LEAD-OFF RAMP
+def test_ramps_at_1_8_v():
+    points, windows, stop = model.ramps(1.8)
+    # 0.72 V from 0.6 VDD to VDD at 50 V/s takes 14.4 ms, each input's part 14.8 ms
+    assert points["inp"] == "0 {vcm} 0.0001 1.08 0.0145 1.8 0.0146 {vcm}"
+    assert points["inn"] == "0 {vcm} 0.0148 {vcm} 0.0149 1.08 0.0293 1.8 0.0294 {vcm}"
+    assert windows["inp"] == pytest.approx((0.12e-3, 14.5e-3), rel=1e-12)
+    assert windows["inn"] == pytest.approx((14.92e-3, 29.3e-3), rel=1e-12)
+    assert stop == pytest.approx(29.6e-3, rel=1e-12)
+
+
+# The case table is piecewise linear, INP ramped from 1 to 11 ms and INN from 21 to 31 ms.
+# INP's flag passes 0.9 V at 1.34875 V and its current halves at 1.72 V. INN's flag passes at
+# 1.392 V and its current halves at 1.77 V.
+CASE_WINDOWS = {"inp": (1e-3, 11e-3), "inn": (21e-3, 31e-3)}
+CASE_THRESHOLD = {"inp": 1.34875 / 1.8, "inn": 1.392 / 1.8}
+CASE_SATURATION = {"inp": 0.08 / math.atanh(0.5), "inn": 0.03 / math.atanh(0.5)}
+
+
+def ramp_table(path):
+    return read_table(str(path), "time", model.RAMP_COLUMNS)
+
+
+def test_leadoff_figures_of_a_known_ramp(cases):
+    figures = model.leadoff_figures(ramp_table(cases / "model_leadoff_ramp.txt"), CASE_WINDOWS, 1.8)
+    for side in model.LEADOFF_SIDES:
+        assert figures[side]["threshold"] == pytest.approx(CASE_THRESHOLD[side], rel=1e-9)
+        assert figures[side]["saturation"] == pytest.approx(CASE_SATURATION[side], rel=1e-9)
+
+
+@pytest.mark.parametrize("name, windows, message", [
+    ("model_leadoff_exchanged.txt", CASE_WINDOWS, "other flag"),
+    ("model_leadoff_ramp.txt", {"inp": (1e-3, 5e-3), "inn": (21e-3, 31e-3)}, "holds 5 points"),
+    ("model_leadoff_ramp.txt", {"inp": (1e-3, 15e-3), "inn": (21e-3, 31e-3)}, "does not rise"),
+    ("model_leadoff_ramp.txt", {"inn": (21e-3, 31e-3)}, "no ramp window")])
+def test_unusable_ramp_fails(cases, name, windows, message):
+    with pytest.raises(FitError, match=message):
+        model.leadoff_figures(ramp_table(cases / name), windows, 1.8)
+
+
+def leadoff_bench(tmp_path, monkeypatch, case, currents):
+    decks = {}
+
+    def fake(deck, folder, stem, names):
+        decks[stem] = deck
+        if stem.endswith("_ramp"):
+            if case is not None:
+                (tmp_path / f"{stem}.txt").write_text(case.read_text())
+            return {}
+        return currents
+    ramps = model.ramps
+    monkeypatch.setattr(model, "run", fake)
+    monkeypatch.setattr(model, "ramps", lambda vdd: (ramps(vdd)[0], CASE_WINDOWS, ramps(vdd)[2]))
+    files = tuple(str(tmp_path / name) for name in ("header", "netlist", "top", "electrode"))
+    return model.Bench(files, str(tmp_path), 1.8), decks
+
+
+@pytest.mark.parametrize("kind", ["transistors", "model"])
+def test_leadoff_run(cases, tmp_path, monkeypatch, kind):
+    currents = {"current_inp": 5.1e-9, "current_inn": 4.8e-9}
+    bench, decks = leadoff_bench(tmp_path, monkeypatch, cases / "model_leadoff_ramp.txt", currents)
+    found, figures = bench.leadoff(kind, "card")
+    assert found == {"inp": 5.1e-9, "inn": 4.8e-9}
+    for side in model.LEADOFF_SIDES:
+        assert figures[side]["threshold"] == pytest.approx(CASE_THRESHOLD[side], rel=1e-9)
+
+    # LOEN high in both runs; the ramp drives each input from its own PWL
+    current, ramp = decks[f"{kind}_leadoff"], decks[f"{kind}_leadoff_ramp"]
+    name = "xdut" if kind == "transistors" else "nfantrace"
+    assert device_line(current, name)[14:16] == ["vdd", "vdd"]
+    if kind == "transistors":
+        assert device_line(ramp, "xleadoff")[1:] == ["vdd", "0", "inp", "inn", "loffp", "loffn", "vbp", "vdd", "vdd",
+                                                     "fantrace_leadoff"]
+        assert "bias did not hold" in ramp
+    else:
+        assert device_line(ramp, name)[14:18] == ["vdd", "vdd", "loffp", "loffn"]
+        assert "bias did not" not in ramp
+    assert " ".join(device_line(ramp, "vforce_inp")).endswith("pwl(0 {vcm} 0.0001 1.08 0.0145 1.8 0.0146 {vcm})")
+    assert "tran 1u 0.0296 0 1e-05" in ramp
+
+
+@pytest.mark.parametrize("name, message", [("model_leadoff_garbled.txt", "not a number"), (None, "no such table")])
+def test_bad_leadoff_run_fails(cases, tmp_path, monkeypatch, name, message):
+    bench, _ = leadoff_bench(tmp_path, monkeypatch, cases / name if name else None,
+                             {"current_inp": 5e-9, "current_inn": 5e-9})
+    with pytest.raises(SimulationError, match=message):
+        bench.leadoff("transistors")
+
+
+def test_leadoff_parameters_are_the_means():
+    figures = {"inp": {"threshold": 0.74, "saturation": 0.12}, "inn": {"threshold": 0.76, "saturation": 0.08}}
+    parameters = model.fit_leadoff({"inp": 5.4e-9, "inn": 4.6e-9}, figures)
+    assert parameters == pytest.approx({"leadoff_current": 5.0e-9, "leadoff_threshold": 0.75,
+                                        "leadoff_saturation": 0.10}, rel=1e-12)
+
+
+@pytest.mark.parametrize("currents", [{"inp": 5e-9, "inn": 0.0}, {"inp": -5e-9, "inn": 5e-9}, {"inp": 5e-9}])
+def test_leadoff_fit_without_a_current_fails(currents):
+    figures = {side: {"threshold": 0.75, "saturation": 0.1} for side in model.LEADOFF_SIDES}
+    with pytest.raises(FitError):
+        model.fit_leadoff(currents, figures)
+
+
+# LEAD-OFF ERRORS
+@pytest.mark.parametrize("swap", [False, True])
+def test_leadoff_current_error_is_the_worse_input(swap):
+    transistors = {"inp": 4.8e-9, "inn": 5.3e-9}
+    model_currents = {"inp": 5.0e-9, "inn": 5.0e-9}
+    expected = 0.3 / 5.3 * 100
+    if swap:
+        transistors = {"inp": 5.3e-9, "inn": 4.8e-9}
+    assert model.leadoff_current_error_pct(model_currents, transistors) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("figure, reference", [(5.5e-9, 5.0e-9), (4.5e-9, 5.0e-9), (5.0e-9, 10.0e-9)])
+def test_leadoff_current_error_is_a_magnitude(figure, reference):
+    error = model.leadoff_current_error_pct({"inp": figure, "inn": reference}, {"inp": reference, "inn": reference})
+    assert error == pytest.approx(abs(figure - reference) / reference * 100, rel=1e-12)
+
+
+@pytest.mark.parametrize("model_currents, transistors", [
+    ({"inp": 5e-9, "inn": 5e-9}, {"inp": 5e-9, "inn": 0.0}),
+    ({"inp": 5e-9, "inn": 5e-9}, {"inp": 5e-9}),
+    ({"inp": 5e-9}, {"inp": 5e-9, "inn": 5e-9})])
+def test_leadoff_current_error_needs_both_inputs(model_currents, transistors):
+    with pytest.raises(FitError):
+        model.leadoff_current_error_pct(model_currents, transistors)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_leadoff_threshold_error_is_the_worse_input(swap):
+    transistors = {"inp": {"threshold": 0.745}, "inn": {"threshold": 0.752}}
+    fitted = {"inp": {"threshold": 0.75}, "inn": {"threshold": 0.75}}
+    if swap:
+        transistors = {"inp": transistors["inn"], "inn": transistors["inp"]}
+    assert model.leadoff_threshold_error_mv(fitted, transistors, 1.8) == pytest.approx(9.0, rel=1e-9)
