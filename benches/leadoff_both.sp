@@ -58,7 +58,8 @@ let half = v(vdd)[last] / 2
 let open = (time ge 4e-3) * (time lt 10e-3)
 let raised_p = open * (v(loffp) gt half)
 let raised_n = open * (v(loffn) gt half)
-let before = time lt 4e-3
+* From 1 ms, since the flags are not defined while the supply ramps and the bias starts
+let before = (time ge 1e-3) * (time lt 4e-3)
 let flags_before = vecmax(before * (v(loffp) + v(loffn)))
 if flags_before > half
   echo a flag is high with both leads on

@@ -8,9 +8,9 @@ fantrace lead-off enable bench
 Vsupply vdd 0 pwl(0 0 10u {vdd})
 
 * LOEN
-* High from 20 to 40 ms while the macro records, once the charge that the op amps' start
+* High from 30 to 50 ms while the macro records, once the charge that the op amps' start
 * puts on the electrodes has gone
-Vloen loen 0 pwl(0 0 20m 0 20.001m {vdd} 40m {vdd} 40.001m 0)
+Vloen loen 0 pwl(0 0 30m 0 30.001m {vdd} 50m {vdd} 50.001m 0)
 
 * ELECTRODES
 * INP's lead carries 51 kOhm || 47 nF more than INN's.
@@ -42,7 +42,7 @@ Xdut vdd 0 inp inn ref out vdd 0 0 0 0 0 0 vdd loen loffp loffn fantrace
 .control
 set num_threads=1
 save v(vdd) v(out) v(ref) v(loffp) v(loffn) v(xdut.vbp) v(xdut.vbn)
-tran 10u 60m 0 10u
+tran 10u 70m 0 10u
 
 * BIAS CHECK
 let last = length(time) - 1
@@ -67,25 +67,26 @@ echo "toggle_flag_peak_v = $&flag_peak"
 * the next edge (or the end). The step is input-referred, LOEN high less LOEN low.
 let index = vector(length(time))
 let out = v(out) - v(ref)
-let before_rise = out[vecmax((time lt 20e-3) * index)]
-let before_fall = out[vecmax((time lt 40e-3) * index)]
+let before_rise = out[vecmax((time lt 30e-3) * index)]
+let before_fall = out[vecmax((time lt 50e-3) * index)]
 let final = out[last]
-let high = (time ge 20e-3) * (time lt 40e-3)
-let low = time ge 40e-3
+let high = (time ge 30e-3) * (time lt 50e-3)
+let low = time ge 50e-3
 let away_high = high * (abs(out - before_fall) gt 1.5e-3)
 let away_low = low * (abs(out - final) gt 1.5e-3)
-let settle_rise = (time[vecmax(away_high * index) + 1] - 20e-3) * 1e3
-let settle_fall = (time[vecmax(away_low * index) + 1] - 40e-3) * 1e3
+let settle_rise = (time[vecmax(away_high * index) + 1] - 30e-3) * 1e3
+let settle_fall = (time[vecmax(away_low * index) + 1] - 50e-3) * 1e3
 if vecmax(away_high) < 1
   let settle_rise = 0
 end
 if vecmax(away_low) < 1
   let settle_fall = 0
 end
-let drift_before = abs(out[vecmax((time lt 18e-3) * index)] - before_rise)
-let drift_high = abs(out[vecmax((time lt 38e-3) * index)] - before_fall)
-let drift_low = abs(out[vecmax((time lt 58e-3) * index)] - final)
+let drift_before = abs(out[vecmax((time lt 28e-3) * index)] - before_rise)
+let drift_high = abs(out[vecmax((time lt 48e-3) * index)] - before_fall)
+let drift_low = abs(out[vecmax((time lt 68e-3) * index)] - final)
 if drift_before > 0.15e-3 or drift_high > 0.15e-3 or drift_low > 0.15e-3
+  echo OUT drift over the last 2 ms before each edge and the end, V: $&drift_before $&drift_high $&drift_low
   echo OUT still moving at the end of a stretch
   quit 1
 end

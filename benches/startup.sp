@@ -37,12 +37,18 @@ set num_threads=1
 save v(vdd) v(xdut.vbp) v(xdut.vbn) v(xdut.vcn) v(xdut.vbt) v(loffp) v(loffn)
 tran 50n 120u 0 50n
 
-* FLAGS THROUGH THE RAMP
+* FLAGS THROUGH THE RAMP AND AFTER IT
 let flag_peak = vecmax(v(loffp))
 if vecmax(v(loffn)) > flag_peak
   let flag_peak = vecmax(v(loffn))
 end
+let ramped = time ge 10e-6
+let flag_after = vecmax(ramped * v(loffp))
+if vecmax(ramped * v(loffn)) > flag_after
+  let flag_after = vecmax(ramped * v(loffn))
+end
 echo "flag_peak_v = $&flag_peak"
+echo "flag_after_ramp_v = $&flag_after"
 
 * BIAS CHECK
 * A bias that is off or still moving at the end has not settled within the window, so

@@ -21,6 +21,19 @@ CASES = (
 )
 
 
+# CAUSES OF KNOWN MISSES
+# Traced while designing (Design notes, Lead-off detection), printed under the table
+# for each row that missed
+CAUSES = {
+    "lead_off_ramp_flags": "With LOEN tied high through the supply ramp, the flags follow VDD "
+    "for a few microseconds while VDD passes about 0.9 to 1.4 V and the bias has not started. "
+    "Until the reference mirror runs, the comparators' second stages have no load current and "
+    "the hold that parks them is held up by coupling alone, which on the extracted block is "
+    "too little. The flags are low from the end of the ramp (lead_off_flags_after_ramp), and "
+    "EN rising with LOEN high, where the hold is set while the block is off, gives no pulse.",
+}
+
+
 def write(found, minutes):
     today = datetime.date.today().isoformat()
     lines = [
@@ -45,7 +58,11 @@ def write(found, minutes):
         "## Results",
         "",
     ]
-    RECORD.write_text("\n".join(lines + crossings.results(found)) + "\n")
+    missed = sorted({entry["row"] for entry in found if entry["verdict"] == "missed"})
+    notes = [f"- {row}: {CAUSES[row]}" for row in missed if row in CAUSES]
+    if notes:
+        notes = ["", "## Causes of the misses", ""] + notes
+    RECORD.write_text("\n".join(lines + crossings.results(found) + notes) + "\n")
 
 
 def main():

@@ -109,13 +109,11 @@ Xbuffer_n_2n LOFFN flag_b_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12
 * BIAS PRESENT
 * With the block enabled but the bias not yet started (the supply ramp, or the first
 * microseconds after EN rises) the second stages have no load current, and their drain
-* junctions pull lead_off up with VDD. ready rises only once the sources' mirror runs, and
-* until then hold keeps both flags low. Reset while off, so every start begins from hold.
-Xready_feed ready pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four sources' W/L, 20 nA
-Xready_reset ready active_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xready_hold VSS ready VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate capacitance, so ready stays low through a supply ramp
-Xhold_p hold ready VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhold_n hold ready VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* junctions pull lead_off up with VDD. hold is set high while the block is off and keeps
+* both flags low until the reference mirror runs and releases it. Nothing else drives it,
+* so through a supply ramp it follows LOEN and VDD up by coupling, which holds the flags too.
+Xhold_set hold active VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xhold_release hold ngate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ no current once hold is down
 
 * PARKING WHILE OFF
 * The mirrors' gates and side_a go to their rails, so the sources, the comparators and the

@@ -27,7 +27,7 @@ set tracks {
     {INP INN}
     {hold}
     {LOEN}
-    {flag_b_p ready flag_b_n}
+    {flag_b_p flag_b_n}
     {LOFFP side_b_p pgate side_b_n}
     {side_a_p EN VBP side_a_n}
     {active}
@@ -231,22 +231,11 @@ exit_strip enable_nand_c 1 [col enable_nand_d 0]
 link active_b [strip_out enable_nand_c 0]
 link EN [gate_out enable_nand_c]
 
-# bias-present detector: ready rises once the sources' mirror runs, and hold keeps the
-# flags low until then
-nmos ready_reset [beside enable_nand_c -1 $via_gap 0.5 1] 0.42 0.5
-source_to_rail ready_reset 1
-link ready [strip_out ready_reset 0]
-link active_b [gate_out ready_reset]
-nmos ready_hold [beside ready_reset -1 $via_gap 4 2] 2 4 2
-bar ready_hold top
-strap ready_hold {0 1 2} bottom
-source_to_rail ready_hold 0
-source_to_rail ready_hold 2
-link ready [gate_out ready_hold [finger ready_hold 1]]
-nmos hold_n [beside ready_hold -1 $via_gap 0.5 1] 0.42 0.5
-source_to_rail hold_n 1
-link hold [strip_out hold_n 0]
-link ready [gate_out hold_n]
+# bias-present hold: released by the reference mirror, set while the block is off
+nmos hold_release [beside enable_nand_c -1 $via_gap 0.5 1] 0.42 0.5
+source_to_rail hold_release 1
+link hold [strip_out hold_release 0]
+link ngate [gate_out hold_release]
 
 nmos park_ngate [beside ref_dummy_2 1 $via_gap 0.5 1] 0.42 0.5
 source_to_rail park_ngate 0
@@ -314,8 +303,8 @@ exit_strip nsink 1 [expr {$x_sink + 0.15}]
 rect m1 [expr {$x_sink - 0.15}] [param nsink y] [expr {$x_sink + 0.15}] $y_gate_line
 
 # REFERENCE FEED AND ENABLE, P-CHANNEL HALF
-# The long feed on VBP and its switch right of the sources; the pgate park, the ready
-# feed, the hold inverter and the enable gate's p-channel half left of them, so that both
+# The long feed on VBP and its switch right of the sources; the pgate park, the hold's
+# set switch and the enable gate's p-channel half left of them, so that both
 # comparators sit equally far out.
 # The feed and the cross pairs keep their single finger of W = 8: two fingers of 4 fall in
 # another bin of the kit's model, which gave 18% more source current.
@@ -334,15 +323,11 @@ pmos park_pgate [beside source_dummy_1 -1 $via_gap 0.5 1] 0.42 0.5
 source_to_rail park_pgate 1
 link pgate [strip_out park_pgate 0]
 link active [gate_out park_pgate]
-pmos ready_feed [beside park_pgate -1 $via_gap 4 1] 4 4
-source_to_rail ready_feed 1
-link ready [riser ready_feed 0 bottom]
-link pgate [gate_out ready_feed]
-pmos hold_p [beside ready_feed -1 $via_gap 0.5 1] 1 0.5
-source_to_rail hold_p 1
-link hold [strip_out hold_p 0]
-link ready [gate_out hold_p]
-pmos enable_invert_p [beside hold_p -1 $via_gap 0.5 1] 1 0.5
+pmos hold_set [beside park_pgate -1 $via_gap 0.5 1] 1 0.5
+source_to_rail hold_set 1
+link hold [strip_out hold_set 0]
+link active [gate_out hold_set]
+pmos enable_invert_p [beside hold_set -1 $via_gap 0.5 1] 1 0.5
 source_to_rail enable_invert_p 1
 link active [strip_out enable_invert_p 0]
 link active_b [gate_out enable_invert_p]
@@ -440,7 +425,7 @@ comparator 1 n INN LOFFN
 
 # N-WELL
 # one well under the whole p-channel row
-set p_names [lsearch -all -inline -regexp [array names dev] {^(source|pdiode|feed|park_pgate|ready_feed|hold_p|enable_.*_[ab]$|enable_invert_p|compare_.*_(diode|cross|gain)|park_side|buffer_._.p)}]
+set p_names [lsearch -all -inline -regexp [array names dev] {^(source|pdiode|feed|park_pgate|hold_set|enable_.*_[ab]$|enable_invert_p|compare_.*_(diode|cross|gain)|park_side|buffer_._.p)}]
 set p_left [tcl::mathfunc::min {*}[lmap name $p_names {left $name}]]
 set p_right [tcl::mathfunc::max {*}[lmap name $p_names {right $name}]]
 set p_bottom [tcl::mathfunc::min {*}[lmap name $p_names {bottom $name}]]
