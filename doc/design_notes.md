@@ -74,7 +74,7 @@ The figures of this section come from scratch runs of the bias and the lead-off 
 - **The sources' share of I_B.** A copy of the bias mirror at L = 16 (W = 8, like the mirror's own L = 2 device) carried 268, 206 and 361 nA at tt, ss_cold and ff_hot against I_B of 2519, 1892 and 3440 nA, a ratio of 0.1066, 0.1090 and 0.1049 (scratch run). A six-to-one nfet mirror and a nine-to-one pfet mirror of the source's own unit then give 5.09, 3.81 and 6.95 nA into 0.5 V, inside the 3 to 8 nA row with 0.8 nA to spare at ss_cold and 1.0 nA at ff_hot. Each source still gives 5.06 nA at 0.75 VDD (tt), so it stays saturated up to the threshold.
 - **Hysteresis by switching the threshold chattered.** The first comparators took their reference from one of two divider taps (18/24 and 17/24 of VDD), chosen by pfet switches driven by the flag. On a slow ramp of INP the flag rose and fell three times within 1 us at tt, and the hysteresis read zero at tt and ss_cold (83 mV at ff_hot). The flag's rising edge couples through the gate of the switch that turns off into the threshold node, which lifts the threshold above the input that had just crossed it. The comparators now have cross-coupled loads four times their diode loads and a single tap at 18/24: the rising threshold is 0.770, 0.768 and 0.770 VDD and the hysteresis 70, 58 and 79 mV at tt, ss_cold and ff_hot, with one clean edge each way (scratch run, INP ramped at 1.6 V/ms). With loads 2.5 times the diodes the hysteresis was 32 mV at ss_cold, too close to the 30 mV aim.
 - **A flag pulse on every enable.** With the divider cut at its top, the threshold started from VSS when LOEN rose, and the second stage started in its lead-off state, so both flags went high for about 1 us (scratch run). The divider's switch now sits at its foot, so an idle string rests at VDD and the threshold falls from above, and the second stage is driven from the side of the pair that stays high while the lead is on and while the stage is unbiased.
-- **Flags high while the bias starts.** With LOEN tied high, the flags rose to 0.9 to 1.4 V for about 2 us during the 10 us supply ramp (startup bench at tt with lead_off=1, 1.35 V; scratch runs at every corner), and would have done the same for the bias's start-up time after every rising EN. Until VBP runs the second stages have no load current, and their pfets' drain junctions and leakage pull lead_off up with VDD. A 20 nA copy of the sources' mirror (ready) now releases a pull-down (hold) on both second-stage outputs only once the mirror runs. ready is reset while the block is off and carries a MOS capacitor to VSS, because on its own it rose to half of VDD by coupling during the ramp and released hold too early. The flags now peak at 32, 50 and 9 mV through the ramp and at 35, 23 and 41 uV when EN rises with both leads on (scratch runs at tt, ss_cold and ff_hot), and at 50 mV in the startup bench at ss_cold with lead_off=1.
+- **Flags high while the bias starts.** With LOEN tied high, the flags rose to 0.9 to 1.4 V for about 2 us during the 10 us supply ramp (startup bench at tt with lead_off=1, 1.35 V; scratch runs at every corner), and would have done the same for the bias's start-up time after every rising EN. Until VBP runs the second stages have no load current, and their pfets' drain junctions and leakage pull lead_off up with VDD. The first mend was a 20 nA copy of the sources' mirror (ready), reset while the block is off and weighted to VSS by a MOS capacitor, whose inverter (hold) parked both second-stage outputs until the mirror ran. It held the flags at 9 to 50 mV through the ramp on the schematic, but on the extracted block the flags still rose to 0.9 to 1.3 V (modes record before the mend): the wiring put 8.5 fF from LOEN, which the benches ramp with VDD, onto ready. hold is now set high by a pfet while the block is off and released by an nfet on the reference mirror's gate, two devices in place of five. After EN rises with both leads on, the flags stay below 0.25 mV at every corner (scratch runs of the extracted block with the bias schematic). Through a supply ramp with LOEN high, hold has only its coupling, which the inputs' 15 fF each outweigh, and the flags still follow VDD for a few microseconds while VDD passes about 0.9 to 1.4 V (1.34 V peak at tt in the same scratch run). They are low from the end of the ramp on. The modes record keeps the ramp row as a miss with this cause. A full mend needs a power-on detector, a new block.
 - **The electrodes settle from the op amps' start for about 15 ms.** When the op amps start, their input gates put charge on both electrodes, which relaxes through Rp Cp (2.9 ms) and, on INP's side of the offset decks, through the 51 kOhm || 47 nF imbalance (2.4 ms). With +50 mV on INP's electrode the charge is unequal, and the first enable deck, which raised LOEN at 3 ms, read a 2.2 mV input-referred step that did not return when LOEN fell (2.0 mV). The input difference was still moving from 45 to 50 mV over the first 10 ms. The offset and enable decks now switch LOEN at 15 and 20 ms. The offset step then reads 0.254 mV at tt, the 5 nA times 51 kOhm of the estimate (leadoff_offset bench; 0.305 mV with LOEN raised at 3 ms), and the enable deck reads 0.259 mV up and 0.006 mV back.
 - **Both leads off together leave OUT near REF.** With both leads open, both inputs rise toward VDD together, so OUT barely moves and the release is the flags' fall alone, 9 us at tt (leadoff_both deck, modes configuration). The sign-off tool took that figure for one printed in the wrong unit, and the deck lists it as printed (as_printed).
 
@@ -172,3 +172,6 @@ The input loops did not move. The output loop lost 1.5 deg. The wiring on pa and
 - **REF and OUT cross one unit each.** Their wires to the top edge, 24 and 12 um from the network's right end, each cross the body of one unit of the right row (an R4a unit under REF, an R4b unit under OUT). The extraction cannot show this coupling, because a resistor body is not a net.
 - **Magic's LEF keeps only the labelled shape as a pin.** The first LEF gave VDD and VSS the top side of their rings alone, with the other three sides under OBS, where a chip's grid could not land. Each side of each ring now carries its own label of the same port. A label that fell on the centre shield's via3 made that via the whole pin, so the labels keep clear of the vias.
 - **Magic adds a chip-level marker.** Magic writes its low-tap-density marker (81/14), the cell's outline shrunk by 250 um, into any cell large enough to hold it, so the macro's GDS carries one over its middle. The kit's deck then allows 15 um to a tap there instead of 6 um. Every leaf cell passes the 6 um rule in its own configuration, where no marker is written, and the top adds only the guard ring.
+- **Two fingers are not one device.** The lead-off feed (W = 8, L = 16) drawn as two fingers of W = 4 gave 5.89 nA a source at tt on the extracted block, against 4.99 nA on the schematic. A schematic with the feed split into two W = 4 devices gave the same 5.89 nA, so the cause is the kit's model binning, not the wiring. The feed and the comparators' cross pairs are drawn as single fingers of W = 8, which sets the height of the lead-off cell's p-channel row. Where the generator draws several fingers, each finger has its own gate contact, and an m1 bar must join them, or LVS finds the second finger's gate floating.
+- **The lead-off cell's track order sets the inputs' coupling.** In the first track order LOFFN ran beside VBP along the whole cell, which put 13.8 fF from a flag onto the op amps' shared bias line (0.56 fF on the top track), and LOEN beside INP alone gave INP 11 fF more coupling than INN. With threshold and hold beside both inputs, INP and INN read 43.0 and 42.3 fF in the block's extraction.
+- **The macro grew at the bottom.** The lead-off cell (447.2 x 37.8 um) spans the input axis below A1 and A2, so that INP and INN enter it straight from their pins. The macro went from 732.75 to 766.975 um tall (548,985 um2, under the 550,000 um2 target), with the lowest 3 um of the cell's divider rows under the VDD ring's bottom side, where only the ring's metal4 runs. LOEN, LOFFP and LOFFN reach the left edge below TRIM6 through a lane between the rings, since above EN there was no room without raising the middle row.
