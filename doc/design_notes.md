@@ -53,7 +53,7 @@ We keep here each design failure met while building fantrace, with its cause and
 - **Start-up that cost current.** An always-on pull-up for the kick node drew 0.2 to 0.5 uA. Its gate now sits on VCN, so it is below threshold once the bias runs (50 nA at ff_hot at most).
 - **Capacitor start-up left a second DC solution.** A MIM kick capacitor kept the zero state as an operating point and made VBT slow (22 to 24 us). The VCN pull-up and a VBT precharge follower replaced it, and .op now finds the running state at every corner.
 - **Bias current at ff_hot** is 17.0 uA against a 15 uA budget, because I_B rises at low resistance and 85 C. It is 13.0 uA at tt. The supply row is unaffected.
-- **Start-up from leakage at ff_hot.** With the start-up device removed the core still starts at ff_hot, after 76 us on the schematic bias, after 27 us on the extracted bias with the network as schematic, and after 43 us with every block extracted (CI run named in the README), within the 50 us limit. The planted fault that removes the start-up device is therefore caught at tt and ss_cold, where the bias never starts.
+- **Start-up from leakage at ff_hot.** With the start-up device removed the core still starts at ff_hot, after 76 us on the schematic bias, after 27 us on the extracted bias with the network as schematic, after 43 us with the op amps, the bias and the gain network extracted (CI run of 913b78a), and after 61.7 us with the lead-off block extracted as well (CI run named in the README), outside the 50 us limit. The planted fault that removes the start-up device is caught at tt and ss_cold, where the bias never starts, and now at ff_hot too.
 - **VCN rang at 3.8 MHz at ff_hot.** With the wider cascodes and the lower VCN string, the signal and headroom transients at ff_hot ran 20 minutes instead of one, and a run with the outputs saved showed VCN, VBP and every folding node swinging by 4 to 18 mV at 3.84 MHz (headroom bench, ff_hot, eoffset -50 mV, extracted op amp). The six cascode gates of the three op amps hang on VCN with about 4 pF and couple their folding nodes into it, so the shared line closes a loop through every cascode at once. An ideal 1 pF capacitor from VCN to VSS, added to a scratch copy of that deck, already stopped it. VCN now carries two nfet MOS capacitors of W = 20, L = 15 (about 5 pF, inverted at every corner), and the headroom bench at ff_hot runs in 48 s again.
 - **The start-up kick stayed on at ff_hot.** Lowering VCN by about 0.1 V at ff_hot raised the Vsg of Xkick_pull, whose gate is on VCN, and the W = 1 sense device no longer held kick down: kick sat at 0.56 V, Xstart fed VBP from VDD, and the PSRR at 100 kHz fell from 59 to 40 dB at ff_hot (psrr bench, extracted op amp; with 11 string units it read 59.1 dB, with 10 units 40.9 dB). Xkick_sense is now W = 4 and Xkick_pull L = 8, which holds kick at 9 mV at ff_hot and leaves the start-up time at 14.7 to 19.9 us over the corners (startup bench).
 
@@ -76,6 +76,7 @@ The figures of this section come from scratch runs of the bias and the lead-off 
 - **A flag pulse on every enable.** With the divider cut at its top, the threshold started from VSS when LOEN rose, and the second stage started in its lead-off state, so both flags went high for about 1 us (scratch run). The divider's switch now sits at its foot, so an idle string rests at VDD and the threshold falls from above, and the second stage is driven from the side of the pair that stays high while the lead is on and while the stage is unbiased.
 - **Flags high while the bias starts.** With LOEN tied high, the flags rose to 0.9 to 1.4 V for about 2 us during the 10 us supply ramp (startup bench at tt with lead_off=1, 1.35 V; scratch runs at every corner), and would have done the same for the bias's start-up time after every rising EN. Until VBP runs the second stages have no load current, and their pfets' drain junctions and leakage pull lead_off up with VDD. The first mend was a 20 nA copy of the sources' mirror (ready), reset while the block is off and weighted to VSS by a MOS capacitor, whose inverter (hold) parked both second-stage outputs until the mirror ran. It held the flags at 9 to 50 mV through the ramp on the schematic, but on the extracted block the flags still rose to 0.9 to 1.3 V (modes record before the mend): the wiring put 8.5 fF from LOEN, which the benches ramp with VDD, onto ready. hold is now set high by a pfet while the block is off and released by an nfet on the reference mirror's gate, two devices in place of five. After EN rises with both leads on, the flags stay below 0.25 mV at every corner (scratch runs of the extracted block with the bias schematic). Through a supply ramp with LOEN high, hold has only its coupling, which the inputs' 15 fF each outweigh, and the flags still follow VDD for a few microseconds while VDD passes about 0.9 to 1.4 V (1.34 V peak at tt in the same scratch run). They are low from the end of the ramp on. The modes record keeps the ramp row as a miss with this cause. A full mend needs a power-on detector, a new block.
 - **The electrodes settle from the op amps' start for about 15 ms.** When the op amps start, their input gates put charge on both electrodes, which relaxes through Rp Cp (2.9 ms) and, on INP's side of the offset decks, through the 51 kOhm || 47 nF imbalance (2.4 ms). With +50 mV on INP's electrode the charge is unequal, and the first enable deck, which raised LOEN at 3 ms, read a 2.2 mV input-referred step that did not return when LOEN fell (2.0 mV). The input difference was still moving from 45 to 50 mV over the first 10 ms. The offset and enable decks now switch LOEN at 15 and 20 ms. The offset step then reads 0.254 mV at tt, the 5 nA times 51 kOhm of the estimate (leadoff_offset bench; 0.305 mV with LOEN raised at 3 ms), and the enable deck reads 0.259 mV up and 0.006 mV back.
+- **A fast release at one crossing, not traced.** At ss_rc_low (ss devices, low R and C, -20 C, 1.62 V) the leadoff bench's release read 10 us for both leads, where every other corner and crossing read 2 to 7 ms: OUT came back within 1.5 mV of its value before the opening almost as soon as the lead closed, instead of relaxing from a few millivolts through the electrode (Crossings record). The row is met either way, and we have not found why the pin's charge moves the electrode less there.
 - **Both leads off together leave OUT near REF.** With both leads open, both inputs rise toward VDD together, so OUT barely moves and the release is the flags' fall alone, 9 us at tt (leadoff_both deck, modes configuration). The sign-off tool took that figure for one printed in the wrong unit, and the deck lists it as printed (as_printed).
 
 ## Benches and measurement
@@ -107,7 +108,7 @@ The figures of this section come from model bench runs at tt on the op amp as it
 
 ## Cc fault
 
-With Cc returned to Y2 in both the schematic and the layout script, LVS still matches (the two agree), so only the simulation can find it. The CI run named in the README read, on the extracted faulted op amp:
+With Cc returned to Y2 in both the schematic and the layout script, LVS still matches (the two agree), so only the simulation can find it. The CI run of 913b78a read, on the extracted faulted op amp (the CI run named in the README gives the same range, 26.9 to 33.3 dB and 24.0 to 32.5 dB):
 
 | Corner | PSRR at 100 kHz, transistors | Model's own PSRR | Model against transistors |
 |---|---|---|---|
@@ -134,7 +135,7 @@ The macro's outline was set before the top cell was drawn, from the drawn op amp
 
 - A1 and A2 form the bottom row, mirrored about the axis between INP and INN, so that every pin of both faces the input channel. A3 sits above A2 with its pins on the same channel, and the bias sits across the channel from it.
 - The gain network spans the top. Its first-stage row lies on the axis, and its bridge rows to either side.
-- The macro is 0.524 mm2, within the 0.6 mm2 budget and the 0.55 mm2 target. The plan's rough estimate was 0.53 mm2.
+- The macro is 0.524 mm2, within the 0.6 mm2 budget and the 0.55 mm2 target. The plan's rough estimate was 0.53 mm2. With the lead-off cell added under A1 and A2 it is 715.78 x 766.975 um, 0.549 mm2 (Layout, The macro grew at the bottom).
 - The unused corner beside the bias, and the op amp's own empty corner under Cc (about 93 x 121 um in each cell), were left as they are because the target is met. Together they hold about 0.09 mm2, if the macro ever has to shrink.
 
 ## Margins with the network drawn
@@ -173,5 +174,5 @@ The input loops did not move. The output loop lost 1.5 deg. The wiring on pa and
 - **Magic's LEF keeps only the labelled shape as a pin.** The first LEF gave VDD and VSS the top side of their rings alone, with the other three sides under OBS, where a chip's grid could not land. Each side of each ring now carries its own label of the same port. A label that fell on the centre shield's via3 made that via the whole pin, so the labels keep clear of the vias.
 - **Magic adds a chip-level marker.** Magic writes its low-tap-density marker (81/14), the cell's outline shrunk by 250 um, into any cell large enough to hold it, so the macro's GDS carries one over its middle. The kit's deck then allows 15 um to a tap there instead of 6 um. Every leaf cell passes the 6 um rule in its own configuration, where no marker is written, and the top adds only the guard ring.
 - **Two fingers are not one device.** The lead-off feed (W = 8, L = 16) drawn as two fingers of W = 4 gave 5.89 nA a source at tt on the extracted block, against 4.99 nA on the schematic. A schematic with the feed split into two W = 4 devices gave the same 5.89 nA, so the cause is the kit's model binning, not the wiring. The feed and the comparators' cross pairs are drawn as single fingers of W = 8, which sets the height of the lead-off cell's p-channel row. Where the generator draws several fingers, each finger has its own gate contact, and an m1 bar must join them, or LVS finds the second finger's gate floating.
-- **The lead-off cell's track order sets the inputs' coupling.** In the first track order LOFFN ran beside VBP along the whole cell, which put 13.8 fF from a flag onto the op amps' shared bias line (0.56 fF on the top track), and LOEN beside INP alone gave INP 11 fF more coupling than INN. With threshold and hold beside both inputs, INP and INN read 43.0 and 42.3 fF in the block's extraction.
+- **The lead-off cell's track order sets the inputs' coupling.** In the first track order LOFFN ran beside VBP along the whole cell, which put 13.8 fF from a flag onto the op amps' shared bias line (0.56 fF on the top track), and LOEN beside INP alone gave INP 11 fF more coupling than INN. With threshold and hold beside both inputs, INP and INN read 43.0 and 42.3 fF in the block's extraction, and 42.6 and 42.2 fF once hold was redrawn (CI run named in the README).
 - **The macro grew at the bottom.** The lead-off cell (447.2 x 37.8 um) spans the input axis below A1 and A2, so that INP and INN enter it straight from their pins. The macro went from 732.75 to 766.975 um tall (548,985 um2, under the 550,000 um2 target), with the lowest 3 um of the cell's divider rows under the VDD ring's bottom side, where only the ring's metal4 runs. LOEN, LOFFP and LOFFN reach the left edge below TRIM6 through a lane between the rings, since above EN there was no room without raising the middle row.
