@@ -22,7 +22,7 @@ A Verilog-A model (model/fantrace.va, for OpenVAF) covers the gain with its pole
 
 ## Results
 
-Every figure below is from one CI run of 2026-12-26: `.ci/run` in a fresh clone of commit f1cb61e with an empty HOME and a copy of ../shared beside it, which calls `make check` and so `signoff run` on every configuration in signoff/ (fantrace, fantrace_bias, fantrace_gain, fantrace_leadoff, fantrace_macro and fantrace_opamp). All six ended SIGNOFF PASS, and the run exited 0 after 29 min on 8 cores, beside other jobs, with 123 core-minutes of user time. The commits after f1cb61e add generated records and plots and change documents alone. In every bench of signoff/fantrace.toml the three op amps, the bias, the gain network and the lead-off block are the extracted netlists of their drawn layouts (Magic, capacitance only), joined by the top schematic, so "extracted" below means every block extracted. The whole macro's own row (macro_psrr_100k) runs on the extracted top cell, its routing included. The model rows compare the fitted Verilog-A model with the same netlist as the transistor rows.
+Every figure below is from one CI run of 2026-12-26: `.ci/run` in a fresh clone of commit f1cb61e with an empty HOME and a copy of ../shared beside it, which calls `make check` and so `signoff run` on every configuration in signoff/ (fantrace, fantrace_bias, fantrace_gain, fantrace_leadoff, fantrace_macro and fantrace_opamp). All six ended SIGNOFF PASS, and the run exited 0 after 29 min on 8 cores, beside other jobs, with 123 core-minutes of user time. The commits after f1cb61e add generated records and plots, a row of signoff/pending for a mode-change record outside CI (Open items), and documents, and change no circuit, bench, layout or configuration. In every bench of signoff/fantrace.toml the three op amps, the bias, the gain network and the lead-off block are the extracted netlists of their drawn layouts (Magic, capacitance only), joined by the top schematic, so "extracted" below means every block extracted. The whole macro's own row (macro_psrr_100k) runs on the extracted top cell, its routing included. The model rows compare the fitted Verilog-A model with the same netlist as the transistor rows.
 
 | Row | Limit | Worst figure | Where | Netlist | Run |
 |---|---|---|---|---|---|

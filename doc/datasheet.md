@@ -34,7 +34,7 @@ Unless a line says otherwise, every figure comes from the CI sign-off run named 
 
 ## Performance
 
-Rows marked (own) are project rows beside the specification's. The netlist column says what was simulated. "Extracted" means the three op amps, the bias and the gain network extracted from their layouts, joined by the top schematic. "Whole macro" means the extracted top cell, its routing included. "Model" means the fitted Verilog-A model.
+Rows marked (own) are project rows beside the specification's. The netlist column says what was simulated. "Extracted" means the three op amps, the bias, the gain network and the lead-off block extracted from their layouts, joined by the top schematic. "Whole macro" means the extracted top cell, its routing included. "Model" means the fitted Verilog-A model.
 
 | Parameter | Condition | Figure | Limit | Netlist |
 |---|---|---|---|---|
