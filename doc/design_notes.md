@@ -75,11 +75,13 @@ The figures of this section come from scratch runs of the bias and the lead-off 
 - **Hysteresis by switching the threshold chattered.** The first comparators took their reference from one of two divider taps (18/24 and 17/24 of VDD), chosen by pfet switches driven by the flag. On a slow ramp of INP the flag rose and fell three times within 1 us at tt, and the hysteresis read zero at tt and ss_cold (83 mV at ff_hot). The flag's rising edge couples through the gate of the switch that turns off into the threshold node, which lifts the threshold above the input that had just crossed it. The comparators now have cross-coupled loads four times their diode loads and a single tap at 18/24: the rising threshold is 0.770, 0.768 and 0.770 VDD and the hysteresis 70, 58 and 79 mV at tt, ss_cold and ff_hot, with one clean edge each way (scratch run, INP ramped at 1.6 V/ms). With loads 2.5 times the diodes the hysteresis was 32 mV at ss_cold, too close to the 30 mV aim.
 - **A flag pulse on every enable.** With the divider cut at its top, the threshold started from VSS when LOEN rose, and the second stage started in its lead-off state, so both flags went high for about 1 us (scratch run). The divider's switch now sits at its foot, so an idle string rests at VDD and the threshold falls from above, and the second stage is driven from the side of the pair that stays high while the lead is on and while the stage is unbiased.
 - **Flags high while the bias starts.** With LOEN tied high, the flags rose to 0.9 to 1.4 V for about 2 us during the 10 us supply ramp (startup bench at tt with lead_off=1, 1.35 V; scratch runs at every corner), and would have done the same for the bias's start-up time after every rising EN. Until VBP runs the second stages have no load current, and their pfets' drain junctions and leakage pull lead_off up with VDD. The first mend was a 20 nA copy of the sources' mirror (ready), reset while the block is off and weighted to VSS by a MOS capacitor, whose inverter (hold) parked both second-stage outputs until the mirror ran. It held the flags at 9 to 50 mV through the ramp on the schematic, but on the extracted block the flags still rose to 0.9 to 1.3 V (modes record before the mend): the wiring put 8.5 fF from LOEN, which the benches ramp with VDD, onto ready. hold is now set high by a pfet while the block is off and released by an nfet on the reference mirror's gate, two devices in place of five. After EN rises with both leads on, the flags stay below 0.25 mV at every corner (scratch runs of the extracted block with the bias schematic). Through a supply ramp with LOEN high, hold has only its coupling, which the inputs' 15 fF each outweigh, and the flags still follow VDD for a few microseconds while VDD passes about 0.9 to 1.4 V (1.34 V peak at tt in the same scratch run). They are low from the end of the ramp on. The modes record keeps the ramp row as a miss with this cause. A full mend needs a power-on detector, a new block.
-- **The electrodes settle from the op amps' start for about 15 ms.** When the op amps start, their input gates put charge on both electrodes, which relaxes through Rp Cp (2.9 ms) and, on INP's side of the offset decks, through the 51 kOhm || 47 nF imbalance (2.4 ms). With +50 mV on INP's electrode the charge is unequal, and the first enable deck, which raised LOEN at 3 ms, read a 2.2 mV input-referred step that did not return when LOEN fell (2.0 mV). The input difference was still moving from 45 to 50 mV over the first 10 ms. The offset and enable decks now switch LOEN at 15 and 20 ms. The offset step then reads 0.254 mV at tt, the 5 nA times 51 kOhm of the estimate (leadoff_offset bench; 0.305 mV with LOEN raised at 3 ms), and the enable deck reads 0.259 mV up and 0.006 mV back.
+- **The electrodes settle from the op amps' start for about 15 ms.** When the op amps start, their input gates put charge on both electrodes, which relaxes through Rp Cp (2.9 ms) and, on INP's side of the offset decks, through the 51 kOhm || 47 nF imbalance (2.4 ms). With +50 mV on INP's electrode the charge is unequal, and the first enable deck, which raised LOEN at 3 ms, read a 2.2 mV input-referred step that did not return when LOEN fell (2.0 mV). The input difference was still moving from 45 to 50 mV over the first 10 ms. The offset deck now switches LOEN at 15 ms. The enable deck first switched it at 20 ms, and at ff_hot OUT still moved by more than 0.15 mV over the last 2 ms before that edge, so the deck stopped with no figure (modes run); it now switches LOEN at 30 ms and falls at 50 ms. The offset step then reads 0.254 mV at tt, the 5 nA times 51 kOhm of the estimate (leadoff_offset bench; 0.305 mV with LOEN raised at 3 ms), and the enable deck reads 0.254 mV up and 0.0008 mV back at tt (Mode-change record).
 - **A fast release at one crossing, not traced.** At ss_rc_low (ss devices, low R and C, -20 C, 1.62 V) the leadoff bench's release read 10 us for both leads, where every other corner and crossing read 2 to 7 ms: OUT came back within 1.5 mV of its value before the opening almost as soon as the lead closed, instead of relaxing from a few millivolts through the electrode (Crossings record). The row is met either way, and we have not found why the pin's charge moves the electrode less there.
 - **Both leads off together leave OUT near REF.** With both leads open, both inputs rise toward VDD together, so OUT barely moves and the release is the flags' fall alone, 9 us at tt (leadoff_both deck, modes configuration). The sign-off tool took that figure for one printed in the wrong unit, and the deck lists it as printed (as_printed).
 
 ## Benches and measurement
+
+- **ngspice drops the spaces of an `if` condition.** The first lead-off mode decks wrote vector expressions such as `vecmax((time lt 4e-3) * ...)` inside `if`, and ngspice read `timelt4e` as one vector name and voided the run. Every such expression is now computed by `let` before the `if`.
 
 - **A dead bias voided the start-up row instead of failing it.** The start-up bench first quit without a figure when the bias never started, and the sign-off tool counts a run with no value as an error, not as a miss, so the planted fault that removes the start-up device was not caught. The bench now prints the length of its window (120 us) as the settling time when a line is off or still moving at the end, which fails the row. The other benches still print nothing on a dead bias.
 
