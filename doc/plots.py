@@ -92,6 +92,15 @@ def noise_density():
     save(figure, axes, "Input-referred noise, code 64", "noise.png")
 
 
+# Panels of one time plot, stacked
+def finish(figure, panels, name, place="best"):
+    for axes in panels:
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=8, loc=place)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUTPUT, name))
+
+
 def wake_up():
     time, enable, output = read(WAKE_RUN, "wake.dat", 3)
     high = enable > enable.max() / 2
@@ -111,11 +120,7 @@ def wake_up():
     zoom.set_xlabel("time from EN rising (us)")
     whole.set_title("Wake-up after 200 us powered down, inputs shorted, code 64\n"
                     + simulated(WAKE_RUN), fontsize=9)
-    for axes in (whole, zoom):
-        axes.grid(True, alpha=0.3)
-        axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(OUTPUT, "wake.png"))
+    finish(figure, (whole, zoom), "wake.png")
 
 
 def lead_off():
@@ -135,12 +140,9 @@ def lead_off():
     amplifier.set_xlabel("time (ms)")
     for axes in (flags, amplifier):
         axes.axvspan(LEAD_OPEN[0] * 1e3, LEAD_OPEN[1] * 1e3, color="grey", alpha=0.1)
-        axes.grid(True, alpha=0.3)
-        axes.legend(fontsize=8, loc="upper right")
     flags.set_title("INP's lead open from 4 to 10 ms (shaded), LOEN high\n"
                     + simulated(LEAD_OFF_RUN), fontsize=9)
-    figure.tight_layout()
-    figure.savefig(os.path.join(OUTPUT, "leadoff.png"))
+    finish(figure, (flags, amplifier), "leadoff.png", place="upper right")
 
 
 if __name__ == "__main__":
