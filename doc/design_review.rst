@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (fantrace architecture) was reviewed before any circuit work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (C1, C2). The landed first cut was then read and its CI run repeated (D1 to D4), and the layout and model plan was reviewed by working cases by hand (L1 to L7, N1 to N4). The plan's review left two questions open (U1, U2), and rows here say how they were settled. The power-down and drawing plan was reviewed next (P1 to P3, M1 to M3). The lead-off and lower-current plan was reviewed last (S1 to S3, K1 to K10). Its findings S1 and S3 showed that the lower supply current cannot close on the present op amp cell, so that section was withdrawn from the plan, and the lead-off section took S2 and the minor points. Each finding below names the test or run that covers it and its present result. Present results are from the CI run named in the README, with the op amps, the bias, the gain network and the lead-off block extracted from their layouts, unless the entry says otherwise.
+The plan (fantrace architecture) was reviewed before any circuit work by reviewers who had only the specification and the plan, and a second reading of the plan added two cases (C1, C2). The landed first cut was then read and its CI run repeated (D1 to D4), and the layout and model plan was reviewed by working cases by hand (L1 to L7, N1 to N4). The plan's review left two questions open (U1, U2), and rows here say how they were settled. The power-down and drawing plan was reviewed next (P1 to P3, M1 to M3). The lead-off and lower-current plan was reviewed next (S1 to S3, K1 to K10), and a reading of the CMRR claims against the operating conditions added E1. Its findings S1 and S3 showed that the lower supply current cannot close on the present op amp cell, so that section was withdrawn from the plan, and the lead-off section took S2 and the minor points. Each finding below names the test or run that covers it and its present result. Present results are from the CI run named in the README, with the op amps, the bias, the gain network and the lead-off block extracted from their layouts, unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -283,3 +283,9 @@ The plan (fantrace architecture) was reviewed before any circuit work by reviewe
      - The comparator fault is judged by lead_off_quiet (25 ms), and the leadoff deck is 40 ms.
      - The fault leadoff_inputs_swapped (schematic and layout script together), and leadoff_source_missing in the block's configuration; CI's CPU time.
      - Met. The comparator fault drives LOFFP to VDD at every corner (1.62 to 1.98 V against 0.2 V), and LVS fails with the source left out. The CI run took 123 core-minutes of user time.
+   * - E1
+     - CMRR figures and stretch claims lacked their condition, zero electrode offset. An offset separates A1 and A2.
+     - Minor
+     - Each names its offset.
+     - cmrr bench, eoffset ±0.05 V, outside CI.
+     - Stretch missed, 70 dB met (working-tree runs, datasheet, Common-mode rejection).

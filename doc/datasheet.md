@@ -47,7 +47,7 @@ Rows marked (own) are project rows beside the specification's. The netlist colum
 | Offset drift after trim | tt, 8 samples, -20 to 85 C, box method | 1.24 uV/C at worst | 2 uV/C (stretch) | extracted |
 | PSRR at 100 kHz, input-referred | every corner | 52.1 dB at worst (ss_cold) | 40 dB | extracted |
 | PSRR at 100 kHz, input-referred (own) | every corner | 51.3 dB at worst (ss_cold) | 40 dB | whole macro |
-| CMRR at 50 Hz | 8 samples at every corner | 86.0 dB at worst (ff_hot) | 70 dB (85 dB stretch, met on this draw) | extracted |
+| CMRR at 50 Hz | 8 samples at every corner, no electrode offset | 86.0 dB at worst (ff_hot) | 70 dB (85 dB stretch, met on this draw with no electrode offset, missed with a 50 mV electrode offset) | extracted |
 | Input noise, 0.5 to 150 Hz | every corner, codes 0, 64, 127 | 3.07 uVrms at worst (ss_cold) | 5 uVrms | extracted |
 | Supply current | tt | 125.8 uA | 260 uA | extracted |
 | Phase margin, input op amps | every corner, common and differential mode | 64.8 deg at worst (ff_hot) | 55 deg | extracted |
@@ -82,7 +82,7 @@ Rows marked (own) are project rows beside the specification's. The netlist colum
 
 ### Common-mode rejection
 
-The cmrr bench prints, beside the total, each input op amp's input error under common mode, signed as it enters INP - INN, and the rest (the R3/R4 bridge, REF's source and A3). All are in ppm of the common mode, over the 8 samples of the CI run:
+The cmrr bench prints, beside the total, each input op amp's input error under common mode, signed as it enters INP - INN, and the rest (the R3/R4 bridge, REF's source and A3). All are in ppm of the common mode, over the 8 samples of the CI run, with no electrode offset:
 
 | Corner | A1 | A2 | Rest | Total |
 |---|---|---|---|---|
@@ -90,9 +90,11 @@ The cmrr bench prints, beside the total, each input op amp's input error under c
 | ss_cold | -44.8 to -32.3 | 36.6 to 48.6 | -16.5 to 29.7 | -16.1 to 40.7 |
 | ff_hot | -138.8 to -104.1 | 112.0 to 129.1 | -8.4 to 36.9 | -22.7 to 50.3 |
 
-The common part of A1's and A2's shares is each follower's finite loop gain, and it cancels between them. At tt and ss_cold the worst samples read 87.7 and 87.8 dB, with A1, A2 and the bridge all of a size. At ff_hot (86.0 dB) the spread between A1 and A2 sets the worst sample: there the cascodes' Vt mismatch reaches the input through the pair's output conductance, and the folding nodes sit low to keep the pair's Vsd up (Design notes, Op amp). The bridge, R3 and R4 as two parallel strings of 5p73 units a leg, takes about 121,000 um2 of resistor body, and the rest (the bridge with REF's source and A3) stays within 37 ppm.
+The common part of A1's and A2's shares is each follower's finite loop gain, and it cancels between them while both sit at the same operating point. At tt and ss_cold the worst samples read 87.7 and 87.8 dB, with A1, A2 and the bridge all of a size. At ff_hot (86.0 dB) the spread between A1 and A2 sets the worst sample: there the cascodes' Vt mismatch reaches the input through the pair's output conductance, and the folding nodes sit low to keep the pair's Vsd up (Design notes, Op amp). The bridge, R3 and R4 as two parallel strings of 5p73 units a leg, takes about 121,000 um2 of resistor body, and the rest (the bridge with REF's source and A3) stays within 37 ppm.
 
-The stretch row (85 dB, or 56 ppm) is met on the CI run's draw of eight samples, with 1.0 dB to spare at ff_hot, and it should be read as met on that draw, not on every part. A second draw of 40 samples at ff_hot (`signoff sim signoff/fantrace.toml cmrr --corner ff_hot --samples 40 --seed 2`, every block extracted, the lead-off block included, a working-tree run on the same netlists as the CI run) read 86.5 dB at worst, with the total share from -40.7 to 47.1 ppm, a mean of 9.9 ppm and a standard deviation of 20.9 ppm. At that spread about 1.4% of parts would fall below 85 dB at ff_hot. The same draw with the network as schematic had read 85.4 dB at worst with a standard deviation of 27.1 ppm, because the extracted network brings its own resistors into the draw and every sample's mismatch moves. The specification's 70 dB (316 ppm) lies more than 14 standard deviations out.
+The stretch row (85 dB, or 56 ppm) is met on the CI run's draw of eight samples with no electrode offset, with 1.0 dB to spare at ff_hot, and it should be read as met on that draw, not on every part. A second draw of 40 samples at ff_hot (`signoff sim signoff/fantrace.toml cmrr --corner ff_hot --samples 40 --seed 2`, every block extracted, the lead-off block included, a working-tree run on the same netlists as the CI run) read 86.5 dB at worst, with the total share from -40.7 to 47.1 ppm, a mean of 9.9 ppm and a standard deviation of 20.9 ppm. At that spread about 1.4% of parts would fall below 85 dB at ff_hot with no electrode offset. The same draw with the network as schematic had read 85.4 dB at worst with a standard deviation of 27.1 ppm, because the extracted network brings its own resistors into the draw and every sample's mismatch moves. With no electrode offset, the specification's 70 dB (316 ppm) lies more than 14 standard deviations out.
+
+A 50 mV electrode offset moves A1 and A2 apart, and their common-mode errors, which are steep at ff_hot, no longer cancel. With +50 mV on INP, at ff_hot the CMRR then falls below the 85 dB stretch on every sample. The cmrr bench with eoffset at -0.05 and +0.05 V (`--at eoffset=-0.05,0.05`), on the CI run's eight samples at each corner and code 64, read 83.8, 83.7 and 75.1 dB at worst with +50 mV (tt, ss_cold, ff_hot) and 88.9, 89.3 and 77.2 dB with -50 mV. At tt and ss_cold one sample of the eight falls below 85 dB with +50 mV. The second draw's 40 samples at ff_hot with +50 mV (`--samples 40 --seed 2 --at eoffset=0.05`) read 73.2 to 83.9 dB, with a total share of 147 ppm on average and a standard deviation of 30.0 ppm, so the specification's 70 dB is met with the offset on both draws and lies 5.6 standard deviations from the mean of the second. These are working-tree runs of `signoff sim` on the same netlists as the CI run, every block extracted. The CI rows run with no electrode offset.
 
 ## Power-down
 
