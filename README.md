@@ -77,7 +77,7 @@ Every figure below is from one CI run of 2026-12-26: `.ci/run` in a fresh clone 
 | macro_area (own) | 600,000 um2 | 548,985 um2 | outline | drawn macro | CI, 2026-12-26 |
 | macro_area_target (own, stretch) | 550,000 um2 | 548,985 um2 | outline | drawn macro | CI, 2026-12-26 |
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Mismatch rows run eight fixed seeds at tt, and the CMRR rows run them at every corner. The stretch CMRR row is met on this draw with 1.0 dB to spare with no electrode offset, and it is missed with a 50 mV electrode offset, at ff_hot on every sample (working-tree runs, datasheet, Common-mode rejection). A second draw of 40 samples at ff_hot (`--samples 40 --seed 2`, every block extracted, the lead-off block included, on the netlists of the CI run) read 86.5 dB at worst with a total-share sigma of 20.9 ppm, as it did before the lead-off block was added, so about 1.4% of parts would fall below 85 dB there with no electrode offset. The network's ratio row reads zero because its units are identical and the extraction holds no wire resistance. It judges the unit counts, and the mismatch of its units belongs to the CMRR rows. The model bench fits the model at each corner to the macro at that corner. Beside its PSRR, the model read 9.9915, 9.9918 and 9.9764 V/V of gain against the macro's 9.9914, 9.9917 and 9.9762 (tt, ss_cold, ff_hot), 2.520, 2.702 and 2.371 uVrms of noise from 0.5 to 150 Hz against 2.520, 2.701 and 2.371, a wake-up of 13.94, 16.78 and 10.22 us against 13.89, 16.75 and 10.18 us, and its offset at the fitted codes lay within 37 uV of the macro's. Its lead-off current equals the transistors' to the printed digit, because it is fitted from the same operating point, so that row catches a broken equation or LOEN gate in the model and not a poor fit.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Mismatch rows run eight fixed seeds at tt, and the CMRR rows run them at every corner. The stretch CMRR row is met on this draw with 1.0 dB to spare with no electrode offset, and it is missed with a 50 mV electrode offset (with +50 mV on INP, one sample of eight at tt and ss_cold and every sample at ff_hot, in working-tree runs given in the datasheet's Common-mode rejection). A second draw of 40 samples at ff_hot (`--samples 40 --seed 2`, every block extracted, the lead-off block included, on the netlists of the CI run) read 86.5 dB at worst with a total-share sigma of 20.9 ppm, as it did before the lead-off block was added, so about 1.4% of parts would fall below 85 dB there with no electrode offset. The network's ratio row reads zero because its units are identical and the extraction holds no wire resistance. It judges the unit counts, and the mismatch of its units belongs to the CMRR rows. The model bench fits the model at each corner to the macro at that corner. Beside its PSRR, the model read 9.9915, 9.9918 and 9.9764 V/V of gain against the macro's 9.9914, 9.9917 and 9.9762 (tt, ss_cold, ff_hot), 2.520, 2.702 and 2.371 uVrms of noise from 0.5 to 150 Hz against 2.520, 2.701 and 2.371, a wake-up of 13.94, 16.78 and 10.22 us against 13.89, 16.75 and 10.18 us, and its offset at the fitted codes lay within 37 uV of the macro's. Its lead-off current equals the transistors' to the printed digit, because it is fitted from the same operating point, so that row catches a broken equation or LOEN gate in the model and not a poor fit.
 
 The planted faults are caught in the same run:
 
