@@ -1,6 +1,8 @@
 import os
 import re
+import selectors
 import subprocess
+import time
 
 import numpy as np
 
@@ -60,6 +62,88 @@ def run(deck, folder, stem, names, timeout=600):
         return parse(log, names)
     except SimulationError as error:
         raise SimulationError(f"{stem}: {error}") from None
+
+
+class Session:
+    """One ngspice process in pipe mode, given its commands a group at a time.
+
+    A trim search keeps its circuit loaded between codes this way, where a batch run per
+    code would read the kit's models and expand the netlist again for every step.
+    """
+
+    def __init__(self, deck, folder, stem, timeout=600):
+        self.stem, self.timeout, self.count = stem, timeout, 0
+        with open(os.path.join(folder, stem + ".sp"), "w") as handle:
+            handle.write(deck)
+        self.log = open(os.path.join(folder, stem + ".log"), "w")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", stem + ".sp"], cwd=folder,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            self.log.close()
+            raise SimulationError("ngspice is not on PATH") from None
+        self.pending = b""
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+    def measure(self, commands, names):
+        """Run a group of commands and return the named results that it echoed."""
+        self.count += 1
+        marker = f"end of group {self.count}"
+        try:
+            self.process.stdin.write(("\n".join([*commands, f"echo {marker}"]) + "\n").encode())
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"{self.stem}: ngspice has exited") from None
+        text = self._read_until(marker)
+        try:
+            return parse(text, names)
+        except SimulationError as error:
+            raise SimulationError(f"{self.stem}: {error}") from None
+
+    def _read_until(self, marker):
+        # ngspice echoes each command behind its prompt, so the marker counts only on a line of its own
+        deadline = time.monotonic() + self.timeout
+        lines = []
+        with selectors.DefaultSelector() as selector:
+            selector.register(self.process.stdout, selectors.EVENT_READ)
+            while True:
+                while b"\n" in self.pending:
+                    line, self.pending = self.pending.split(b"\n", 1)
+                    line = line.decode(errors="replace")
+                    self.log.write(line + "\n")
+                    if line.strip() == marker:
+                        return "\n".join(lines)
+                    lines.append(line)
+                remaining = deadline - time.monotonic()
+                if remaining <= 0 or not selector.select(remaining):
+                    raise SimulationError(f"{self.stem}: ngspice ran past {self.timeout} s")
+                chunk = os.read(self.process.stdout.fileno(), 65536)
+                if not chunk:
+                    lines.append(self.pending.decode(errors="replace"))
+                    self.log.write(lines[-1])
+                    last = next((line.strip() for line in reversed(lines) if line.strip()), "no output")
+                    raise SimulationError(f"{self.stem}: ngspice exited before the group ended ({last})")
+                self.pending += chunk
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
 
 
 def read_table(path, scale, columns, rows=2):

@@ -3,7 +3,7 @@ import os
 import sys
 
 from fantrace import search
-from fantrace.ngspice import SimulationError, run
+from fantrace.ngspice import Session, SimulationError, run
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
@@ -11,7 +11,7 @@ DRIFT_TEMPS = (-20.0, 27.0, 85.0)
 IDD_MIN = 50e-6   # bias up: three op amps draw well above this
 REPEAT_TOLERANCE = 1e-9
 
-BENCH = """
+CIRCUIT = """
 * BENCH LOAD, INPUTS SHORTED AT THE BODY
 vsupply vdd 0 {{vdd}}
 vcommon common 0 {{vcm}}
@@ -25,17 +25,13 @@ cload out 0 20p
 * TRIM PINS FROM THE RAILS
 {pins}
 xdut vdd 0 inp inn ref out trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 loffp loffn fantrace
-
-.control
-set num_threads=1
-op
-let vos = (v(out) - v(ref)) / 10
-let idd = -i(vsupply)
-echo result vos $&vos
-echo result idd $&idd
-.endc
-.end
 """
+
+MEASURE = ["op",
+           "let vos = (v(out) - v(ref)) / 10",
+           "let idd = -i(vsupply)",
+           "echo result vos $&vos",
+           "echo result idd $&idd"]
 
 
 class TrimError(Exception):
@@ -43,14 +39,19 @@ class TrimError(Exception):
 
 
 def pins(code):
+    # Each pin sees 1 kOhm from a source of its own, so that a search can alter the code in place
     lines = []
     for bit in reversed(range(search.BITS)):
-        rail = "vdd" if code >> bit & 1 else "0"
-        lines.append(f"rtrim{bit} trim{bit} {rail} 1k")
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines += [f"rtrim{bit} trim{bit} rail{bit} 1k", f"vtrim{bit} rail{bit} 0 {level}"]
     return "\n".join(lines)
 
 
-def deck(files, code, temp, vdd):
+def code_change(code, vdd):
+    return [f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0:g}" for bit in range(search.BITS)]
+
+
+def circuit(files, code, temp, vdd):
     header, netlist, top, electrode = files
     return (f"fantrace offset at code {code}, {temp:g} C, {vdd:g} V\n"
             f".include {header}\n"
@@ -59,7 +60,12 @@ def deck(files, code, temp, vdd):
             f".include {netlist}\n"
             f".include {top}\n"
             f".include {electrode}\n"
-            + BENCH.format(pins=pins(code)))
+            + CIRCUIT.format(pins=pins(code)))
+
+
+def deck(files, code, temp, vdd):
+    control = "\n".join([".control", "set num_threads=1", *MEASURE, ".endc", ".end"])
+    return circuit(files, code, temp, vdd) + "\n" + control + "\n"
 
 
 def box_drift(offsets):
@@ -84,16 +90,34 @@ class Amplifier:
     def __init__(self, files, folder):
         self.files, self.folder = files, folder
         self.count = 0
+        self.session = None
 
     def offset(self, code, temp=TRIM_TEMP, vdd=TRIM_VDD):
+        """Offset from a batch run of its own."""
         self.count += 1
         stem = f"offset_{self.count:02d}"
-        text = deck(self.files, code, temp, vdd)
-        values = run(text, self.folder, stem, ("vos", "idd"))
-        if values["idd"] < IDD_MIN:
-            raise SimulationError(f"{stem}: supply current {values['idd'] * 1e6:.2f} uA, "
-                                  "the bias did not start")
-        return values["vos"]
+        values = run(deck(self.files, code, temp, vdd), self.folder, stem, ("vos", "idd"))
+        return started(values, stem)
+
+    def search_offset(self, code):
+        """Offset at the trim temperature and supply, from one ngspice process kept for the search."""
+        if self.session is None:
+            text = circuit(self.files, code, TRIM_TEMP, TRIM_VDD) + ".end\n"
+            self.session = Session(text, self.folder, "search")
+        values = self.session.measure(code_change(code, TRIM_VDD) + MEASURE, ("vos", "idd"))
+        return started(values, f"search at code {code}")
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+            self.session = None
+
+
+def started(values, name):
+    if values["idd"] < IDD_MIN:
+        raise SimulationError(f"{name}: supply current {values['idd'] * 1e6:.2f} uA, "
+                              "the bias did not start")
+    return values["vos"]
 
 
 def environment():
@@ -123,21 +147,24 @@ def environment():
 
 
 def main():
+    amplifier = None
     try:
         files, folder, temp, vdd = environment()
         amplifier = Amplifier(files, folder)
 
-        untrimmed = amplifier.offset(search.MID_CODE)
+        untrimmed = amplifier.search_offset(search.MID_CODE)
         print(f"untrimmed at code {search.MID_CODE}: {untrimmed * 1e6:.1f} uV", flush=True)
 
         def measure(code):
-            offset = untrimmed if code == search.MID_CODE else amplifier.offset(code)
+            offset = untrimmed if code == search.MID_CODE else amplifier.search_offset(code)
             print(f"step code {code:3d} offset {offset * 1e6:9.1f} uV", flush=True)
             return offset
 
         code, trimmed, _ = search.trim(measure)
+        amplifier.close()
 
-        # every run must draw the same mismatch, or the codes were not compared
+        # The held and drift points are runs of their own, so a run of its own must
+        # draw the mismatch that the search saw.
         again = amplifier.offset(search.MID_CODE)
         if abs(again - untrimmed) > REPEAT_TOLERANCE:
             raise SimulationError(f"code {search.MID_CODE} read {untrimmed:.9g} V and "
@@ -156,6 +183,9 @@ def main():
     except (TrimError, SimulationError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
+    finally:
+        if amplifier is not None:
+            amplifier.close()
 
     print(f"code = {code}")
     print(f"offset_untrimmed_uv = {abs(untrimmed) * 1e6:.2f}")

@@ -69,6 +69,38 @@ def test_run_without_ngspice_fails(cases, tmp_path, monkeypatch):
         ngspice.run((cases / "divider.sp").read_text(), str(tmp_path), "divider", ("mid",))
 
 
+# NGSPICE SESSIONS
+def test_session_reads_each_group(cases, tmp_path):
+    deck = (cases / "divider_circuit.sp").read_text()
+    with ngspice.Session(deck, str(tmp_path), "divider") as session:
+        first = session.measure(["op", "let mid = v(mid)", "echo result mid $&mid"], ("mid",))
+        second = session.measure(["alter v1 dc = 3.6", "op", "let mid = v(mid)",
+                                  "echo result mid $&mid"], ("mid",))
+    assert first["mid"] == pytest.approx(1.35)
+    assert second["mid"] == pytest.approx(2.7)
+    assert "end of group 2" in (tmp_path / "divider.log").read_text()
+
+
+def test_session_without_the_result_fails(cases, tmp_path):
+    deck = (cases / "divider_circuit.sp").read_text()
+    with ngspice.Session(deck, str(tmp_path), "divider") as session:
+        with pytest.raises(ngspice.SimulationError, match="no result for mid"):
+            session.measure(["op", "let mid = v(mid)", "echo other mid $&mid"], ("mid",))
+
+
+def test_session_on_a_missing_include_fails(cases, tmp_path):
+    deck = ".include absent.spice\n" + (cases / "divider_circuit.sp").read_text()
+    with ngspice.Session("divider\n" + deck, str(tmp_path), "divider") as session:
+        with pytest.raises(ngspice.SimulationError, match="exited before the group ended"):
+            session.measure(["op", "let mid = v(mid)", "echo result mid $&mid"], ("mid",))
+
+
+def test_session_without_ngspice_fails(cases, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ngspice.SimulationError, match="not on PATH"):
+        ngspice.Session((cases / "divider_circuit.sp").read_text(), str(tmp_path), "divider")
+
+
 # TRIM COMMAND ERRORS
 def trim(env):
     clean = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
@@ -99,5 +131,5 @@ def test_trim_on_a_kit_that_is_not_there_fails(cases, tmp_path):
                  "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8"})
     assert done.returncode != 0
     assert "code =" not in done.stdout
-    assert "offset_01" in done.stderr
+    assert "search" in done.stderr
     assert len(done.stderr.strip().splitlines()) == 1

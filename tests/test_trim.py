@@ -66,6 +66,12 @@ class Bowed:
         bow = 0.0 if temp == ROOM else 100e-6
         return (code - BEST) * STEP + bow
 
+    def search_offset(self, code):
+        return self.offset(code)
+
+    def close(self):
+        pass
+
 
 def test_printed_drift_uses_the_trimmed_offset(monkeypatch, capsys, tmp_path):
     made = []
