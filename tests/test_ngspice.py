@@ -89,8 +89,8 @@ def test_session_without_the_result_fails(cases, tmp_path):
 
 
 def test_session_on_a_missing_include_fails(cases, tmp_path):
-    deck = ".include absent.spice\n" + (cases / "divider_circuit.sp").read_text()
-    with ngspice.Session("divider\n" + deck, str(tmp_path), "divider") as session:
+    deck = (cases / "divider_circuit.sp").read_text().replace("\n", "\n.include absent.spice\n", 1)
+    with ngspice.Session(deck, str(tmp_path), "divider") as session:
         with pytest.raises(ngspice.SimulationError, match="exited before the group ended"):
             session.measure(["op", "let mid = v(mid)", "echo result mid $&mid"], ("mid",))
 
