@@ -282,7 +282,7 @@ The plan (fantrace architecture) was reviewed before any circuit work by reviewe
      - Minor
      - The comparator fault is judged by lead_off_quiet (25 ms), and the leadoff deck is 40 ms.
      - The fault leadoff_inputs_swapped (schematic and layout script together), and leadoff_source_missing in the block's configuration; CI's CPU time.
-     - Met. The comparator fault drives LOFFP to VDD at every corner (1.62 to 1.98 V against 0.2 V), and LVS fails with the source left out. The CI run took 123 core-minutes of user time.
+     - Met. The comparator fault drives LOFFP to VDD at every corner (1.62 to 1.98 V against 0.2 V), and LVS fails with the source left out. The CI run named in the README took 218 core-minutes of user time, above the 180 that CI may take (README, Open items).
    * - E1
      - CMRR figures and stretch claims lacked their condition, zero electrode offset. An offset separates A1 and A2.
      - Minor

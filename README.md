@@ -22,7 +22,7 @@ A Verilog-A model (model/fantrace.va, for OpenVAF) covers the gain with its pole
 
 ## Results
 
-Every figure below is from one CI run of 2026-12-26: `.ci/run` in a fresh clone of commit f1cb61e with an empty HOME and a copy of ../shared beside it, which calls `make check` and so `signoff run` on every configuration in signoff/ (fantrace, fantrace_bias, fantrace_gain, fantrace_leadoff, fantrace_macro and fantrace_opamp). All six ended SIGNOFF PASS, and the run exited 0 after 29 min on 8 cores, beside other jobs, with 123 core-minutes of user time. The commits after f1cb61e add generated records and plots, a row of signoff/pending for a mode-change record outside CI (Open items), and documents, and change no circuit, bench, layout or configuration. In every bench of signoff/fantrace.toml the three op amps, the bias, the gain network and the lead-off block are the extracted netlists of their drawn layouts (Magic, capacitance only), joined by the top schematic, so "extracted" below means every block extracted. The whole macro's own row (macro_psrr_100k) runs on the extracted top cell, its routing included. The model rows compare the fitted Verilog-A model with the same netlist as the transistor rows.
+Every figure below is from one CI run of 2026-12-26: `.ci/run` in a fresh clone of commit d1ac653 with an empty HOME and a copy of ../shared beside it, which calls `make check` and so `signoff run` on every configuration in signoff/ (fantrace, fantrace_bias, fantrace_gain, fantrace_leadoff, fantrace_macro and fantrace_opamp). All six ended SIGNOFF PASS, and the run exited 0 after 47 min on 8 cores with 218 core-minutes of user time, above the CI budget (Open items). Every figure in its sign-off reports, the planted faults' included, equals the CI run of 1b46890 before it, the only change between them being the trim command's use of one ngspice process for its search. The commits after d1ac653 change documents, signoff/pending and the deck of one unit test. In every bench of signoff/fantrace.toml the three op amps, the bias, the gain network and the lead-off block are the extracted netlists of their drawn layouts (Magic, capacitance only), joined by the top schematic, so "extracted" below means every block extracted. The whole macro's own row (macro_psrr_100k) runs on the extracted top cell, its routing included. The model rows compare the fitted Verilog-A model with the same netlist as the transistor rows.
 
 | Row | Limit | Worst figure | Where | Netlist | Run |
 |---|---|---|---|---|---|
@@ -119,7 +119,9 @@ In the same CI run every configuration passed whole (SIGNOFF PASS): no DRC error
 
 ### Open items
 
-signoff/pending, which CI prints, holds one row, of a record outside CI: every row of the specification and every project row that CI judges is met, and every part of the plan is built. The crossings of the specification's ranges are recorded in doc/crossings.md (`make crossings`) and the mode changes of EN and LOEN in doc/records/modes.md (`make modes`), both generated on the extracted blocks. At worst the crossings read 53.2 dB of PSRR at 100 kHz, 65.2 deg and 12.1 dB of loop margin, a gain of 9.960 V/V, 0.127 uA with EN low, and lead-off currents of 4.04 to 6.37 nA with detection within 2.55 ms and release within 6.95 ms. At ss_rc_low the release read 10 us, where the other crossings read 2 to 7 ms: OUT came back within 1.5 mV almost at once after the lead closed, and we have not traced why. The power-down current at the fast crossings is above the 0.1 uA that holds at tt alone, as at ff_hot. The mode changes read a wake-up of 19.2 us at worst, and every lead-off case is met but one: with LOEN tied high through the supply ramp, the flags follow VDD for a few microseconds before the bias starts, with peaks of 1.1 to 1.5 V. The record gives the cause, the flags are low from the end of the ramp, and EN rising with LOEN high gives no pulse. A full mend needs a power-on detector in the lead-off block, and the row stays in signoff/pending until then.
+signoff/pending, which CI prints, holds two rows, a record outside CI and CI's own CPU time: every row of the specification and every project row that CI judges is met, and every part of the plan is built. The crossings of the specification's ranges are recorded in doc/crossings.md (`make crossings`) and the mode changes of EN and LOEN in doc/records/modes.md (`make modes`), both generated on the extracted blocks. At worst the crossings read 53.2 dB of PSRR at 100 kHz, 65.2 deg and 12.1 dB of loop margin, a gain of 9.960 V/V, 0.127 uA with EN low, and lead-off currents of 4.04 to 6.37 nA with detection within 2.55 ms and release within 6.95 ms. At ss_rc_low the release read 10 us, where the other crossings read 2 to 7 ms: OUT came back within 1.5 mV almost at once after the lead closed, and we have not traced why. The power-down current at the fast crossings is above the 0.1 uA that holds at tt alone, as at ff_hot. The mode changes read a wake-up of 19.2 us at worst, and every lead-off case is met but one: with LOEN tied high through the supply ramp, the flags follow VDD for a few microseconds before the bias starts, with peaks of 1.1 to 1.5 V. The record gives the cause, the flags are low from the end of the ramp, and EN rising with LOEN high gives no pulse. A full mend needs a power-on detector in the lead-off block, and the row stays in signoff/pending until then.
+
+CI takes more CPU time than it may. The CI run named above took 218 core-minutes of user time (47 min on 8 cores), and the run of 1b46890 on the same machine 224.6 (48 min), against a budget of 180 core-minutes, which lets a 2-core machine finish within CI's 120 minutes. The same work took 123 core-minutes and 29 min in the CI run of f1cb61e on an earlier machine, and one batch ngspice run of the trim deck here took 3.9 to 5.6 s of user time from one run to the next. The trim search now keeps one ngspice process for all its codes (Design notes, Benches and measurement), which took its runs from 3824 to 2674 s in all. What remains is in the transient benches (idle_off, signal, leadoff, headroom, wake and startup, about 120 core-minutes) and the model bench, run once for its rows and once for the model's planted fault (about 40). Shortening those decks moves their figures, so it is left for a change of its own, and the row stays in signoff/pending until CI's CPU time is under the budget.
 
 ## Hard macro
 

@@ -93,6 +93,7 @@ The figures of this section come from scratch runs of the bias and the lead-off 
 - **Tail margin from nets.** The headroom bench read vds and vdsat of M7 inside each op amp, names that the extracted op amp does not keep. The bench now places its own copy of M7 (same device and size) with its gate on a copy of VBP and its drain on a copy of the op amp's TAIL, both from voltage-controlled sources that draw nothing from the amplifier, and reads the copy's vds and vdsat. On the schematic the figure is unchanged at tt, ss_cold and ff_hot (both electrode offsets, and at -20 C and 1.62 V). On the extracted op amp it reads 551.3 mV at tt with +50 mV on INP's electrode, where the old deck stopped on the missing device vectors. Note that in a mismatch sample the copy draws its own threshold, so the figure there is off by M7's mismatch. The headroom rows are not sampled.
 - **Noise shares with the DAC in its op amp.** The extracted op amp is flat, and its DAC's devices cannot be told from its own. Each DAC now counts with its op amp on the schematic too, so the shares read the same on both netlists (noise_a1_uvrms = 1.768 at tt on both, where the schematic printed 1.711 for A1 and 0.448 for its DAC before).
 - **Drift by the box method.** The trim bench printed the slope between -20 and 85 C, which reads 0 on a bowed curve with equal ends. It now prints the largest minus the smallest offset at -20, 27 and 85 C with the 27 C code kept, over 105 K. The trimmed offset stands for 27 C. At tt the curve is monotonic and both read 0.072 uV/C.
+- **The trim search loaded the circuit for every code.** The trim command started a batch run of ngspice for each code that the search tried, so each step read the kit's models and expanded the netlist again, about half of its time. With the 55 trim runs of CI that brought CI to 224.6 core-minutes of user time on this machine (CI run of 1b46890), above its budget of 180. The search now keeps one ngspice process in pipe mode and alters the trim pins between codes, each pin driven through its 1 kOhm from a source of its own. The repeat at mid-code, the held point and the drift points stay runs of their own, so the repeat still checks that a fresh process draws the mismatch that the search saw. Every figure of the next CI run (d1ac653) equals the one before, the trim runs took 2674 s in all against 3824 s, and CI took 218 core-minutes, still above the budget (README, Open items).
 
 ## Model
 
